@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut, by reading and
+arithmetic, from the sides of ordinary operation, limits and mode changes, and the
+budgets. Each finding below names the case that fails, its severity, the fix, and the
+test or bench run that would fail if the fault came back. Where no test covers a
+finding yet, the table says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A saturated series clamp at full bias lets the capacitance at IOUT ground its
+       drain at 24 MHz, so XOUT sees about 1/gm of the clamp and -Re{Zc} falls far
+       below the 300 ohm row.
+     - The clamp is held in triode at full bias by its gate stack. IOUT of the zc and
+       locus benches comes from xtal_dac, never from an ideal source.
+     - zc at every corner, which also prints the clamp's Vds at both trim codes; locus
+       at every corner.
+   * - DR2
+     - high
+     - Pulling read from Im{Zc} at full bias overstates the steps at code 0
+       (4.7 to 5.9 ppm) and would carry the error into the trim table.
+     - Each code's C1, C2 and C3 come from the linear network, and the code is moved
+       along its own circle to Rc = 60 ohm. One code is checked against the
+       large-signal Zc1 at its steady amplitude.
+     - pulling at every corner with its mismatch samples; the bench fails when the
+       large-signal check differs by more than 2 ppm.
+   * - DR3
+     - medium
+     - A 5.3 pF load at code 0 with a 0.09 pF LSB leaves the -50 ppm end without
+       margin once off-bit residue and package capacitance are added.
+     - C(0) is 5.1 pF and the LSB 0.095 pF per side. An off bit keeps at most 1.5 %
+       of its capacitance.
+     - pulling at every corner with its samples, on the schematic banks. The
+       extracted banks are not simulated yet.
+   * - DR4
+     - high
+     - A trial held for too short a time is decided on an amplitude still on its way
+       down, so a code below threshold is kept.
+     - Each trial is held for at least four relaxation times, and ends at once when
+       amp_hi falls. The search bench runs the search's own sequence on the envelope
+       fed by transistor -Re{Zc1}(A).
+     - search at every corner, which logs each visited code's relaxation time against
+       the wait; tests/test_search.py. The logic's own bench is not built yet.
+   * - DR5
+     - high
+     - A 20 ohm crystal (legal) has three times the relaxation time, and a search
+       that applies code 0 lets the oscillation die.
+     - The wait pin counts ticks of 64 clocks, the wait is tripled for 20 ohm, and no
+       trial or result is ever code 0.
+     - ``make rm20`` runs the search bench at tt with Rm = 20 ohm; its result is
+       recorded in the datasheet notes. tests/test_search.py has the Icrit/3 case.
+   * - DR6
+     - high
+     - The DAC step grows with absolute temperature, so a high threshold plus one step
+       passes 150 mV at the fast corner.
+     - An effective 3.6 mS at full bias (LSB about 3.2 uA), and the detector's trip and
+       release both within 77 to 93 mV at every corner.
+     - search at every corner prints trip_mv and release_mv beside base_mv.
+   * - DR7
+     - high
+     - Disabling while oscillating leaves the DAC running into a collector whose base
+       is grounded, and the crests reach about 2 V.
+     - EN cuts IOUT and ICLAMP inside the DAC at once, the clamp gate goes to VSS, and
+       XIN and XOUT are pulled down.
+     - clamp at every corner, disabling with the crystal ringing from full-bias drive.
+   * - DR8
+     - high
+     - The enable edge steps the base through C3, the detector's hold capacitor keeps
+       the step and AMPHI rises within microseconds, so the search decides its MSB on
+       a 1 uV oscillation.
+     - The hold node is held at the replica's level while ENA is low, and the search
+       ignores amp_hi for 100 us after en rises.
+     - wakeup at every corner prints amphi_max_v, held below 0.5 V by a row of the
+       project's own; the blanking is in the search sequence. The logic bench's
+       blanking case is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RR1
+     - high
+     - EN falls during full-bias drive and rises 10 us later while the crystal still
+       rings. The base restarts from 0 V through Rf, the npn stays off, and the
+       clamp, which sources but cannot sink, lets the crests ratchet to the clamp
+       level plus twice the ring (1.6 V seen in the first cut).
+     - For about 2 us after ENA rises the core holds XOUT low and precharges XIN from
+       its clamp stack's npn diode, so the npn conducts as soon as XOUT is released.
+     - clamp at every corner re-enables 10 us after the full-bias disable.
+   * - RR2
+     - high
+     - A 5-bit SAR applies code 0, as a trial or as a result, with a crystal well below
+       60 ohm, or holds a sub-critical trial for a full wait, so the clock is lost
+       long after start-up.
+     - A trial ends when amp_hi falls and the last passing code is restored until
+       amp_hi is high again. The result is the last passing code, and code 0 is never
+       applied.
+     - search at every corner prints floor_mv, the lowest base amplitude between the
+       first trip and done, held at 70 mV or more by a row of the project's own;
+       tests/test_search.py. The RTL is not built yet and must follow the same rule.
+   * - RR3
+     - medium
+     - With a PTAT bias the amplitude scales with absolute temperature after the
+       search, so a search at 105 C followed by a cool-down to -40 C ends near 52 mV.
+     - After done, the logic steps up one code whenever amp_hi is low, and at
+       intervals tries one code lower, restoring it as soon as amp_hi falls.
+     - Not built: the rule belongs to the search RTL, and the search-hot, run-cold
+       case and its reverse are on the pending list.
+   * - RR4
+     - medium
+     - At enable the collector steps up while the off bits' plates sit at their bias,
+       so an sg13_lv switch drain can see about 2 V.
+     - See the bank design notes for what the first cut measured. The enable hold of
+       RR1 keeps the collector low for the first 2 us but does not remove the step.
+     - Listed on the pending list until the bank gets an answer.
+   * - RR5
+     - medium
+     - The detector's trip window holds offset, drift and hysteresis, but no bench
+       simulates mismatch of the detector.
+     - The detector's trip and release are run with fixed-seed mismatch samples at
+       every corner.
+     - trip bench, 10 samples at each corner, rows of the project's own for trip and
+       release within 77 to 93 mV.
+   * - RR6
+     - medium
+     - The core and the two banks are drawn and extracted apart, so XIN-XOUT coupling
+       between them is in no extracted netlist.
+     - The drawn core is one parent cell with xtal_core, both banks and their wiring,
+       checked and extracted as one.
+     - Not built: the layout comes later, and the case is on the pending list.

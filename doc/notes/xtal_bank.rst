@@ -1,0 +1,27 @@
+xtal_bank design notes
+======================
+
+Resistor plate bias
+-------------------
+
+The first plan biased each off plate through rhigh. A 1.4 Mohm rhigh already puts 24 fF on its plate end in the kit model, a quarter of an LSB, and every length that meets the 1 Mohm loss limit fails the 1.5 % residue. The plates are now biased by PMOS currents mirrored from a replica of the switch leakage, which add well under 1 fF to the smallest plate.
+
+Switch leakage at the fast corner
+---------------------------------
+
+An off sg13_lv_nmos leaks about 2.6 nA/um at 105 C with 0.6 V on its drain, so the MSB switch alone carries about 175 nA. Supplying this through resistors with a 0.5 V drop takes about 1.5 Mohm for the whole bank, which together with the switches' own conductance uses the entire 1 Mohm loss budget. Larger resistors let the plates fall to 0 V and forward-bias on every cycle. The replica mirror follows the leakage over process and temperature, so the plates stay at 0.60 V (tt) and 0.62 V (fast).
+
+Longer switch gate
+------------------
+
+Raising the switch L to cut leakage made it worse. In the kit model an L of 0.4 um leaks six times more than 0.13 um at 105 C, which is the reverse short-channel effect of the halo implant. You should keep the switches at minimum L.
+
+Pull-up output conductance
+--------------------------
+
+With L = 0.5 um pull-ups, the node shunt at code 0 fell to 1.09 Mohm at the fast corner, because the pull-up output conductance adds to the switch's own. At L = 2 um the shunt is 1.6 Mohm, and the drain capacitance is unchanged.
+
+LSB residue
+-----------
+
+With every bit built from the same switch fingers, the LSB kept 1.55 % of its capacitance at the fast corner, because its pull-up drain and switch ends do not scale down. The LSB switch is now 1.7 um wide and its pull-up is 2.5 um long, which keeps its mirrored current matched to its leakage. Its larger time constant adds less than 1 % to the ESR.

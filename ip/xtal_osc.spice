@@ -1,0 +1,29 @@
+* Oscillator top
+.subckt xtal_osc VDDA VDDD VSS XIN XOUT IBIAS EN T0 T1 T2 T3 T4 T5 B0 B1 B2 B3 B4 AMPHI CLKOUT
+
+* Bias and enable
+XDAC IBIAS EN B0 B1 B2 B3 B4 IOUT ICLAMP IDET ENA ENAB VDDA VDDD VSS xtal_dac
+
+* Core
+XCORE XIN XOUT IOUT ICLAMP ENA ENAB VSS xtal_core
+
+* Trim banks
+XBANK1 XIN T0 T1 T2 T3 T4 T5 VDDD VSS xtal_bank
+XBANK2 XOUT T0 T1 T2 T3 T4 T5 VDDD VSS xtal_bank
+
+* Amplitude detector
+XDET XIN IDET ENA AMPHI VDDA VDDD VSS xtal_detector
+
+* Squarer
+XSQ XIN EN CLKOUT VDDD VSS xtal_squarer
+
+* Estimated wire loads
+XWXIN XIN VSS cparasitic c=60f
+XWXOUT XOUT VSS cparasitic c=60f
+XWX3 XIN XOUT cparasitic c=10f
+XWIOUT IOUT VSS cparasitic c=15f
+XWCL ICLAMP VSS cparasitic c=10f
+XWDET IDET VSS cparasitic c=10f
+XWENA ENA VSS cparasitic c=20f
+XWENAB ENAB VSS cparasitic c=20f
+.ends xtal_osc

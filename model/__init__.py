@@ -1,0 +1,1 @@
+"""Behavioural model and bench drivers of the lizard-xtal Pierce oscillator."""

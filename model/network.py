@@ -1,0 +1,74 @@
+"""Linear network of the oscillator seen by the motional arm.
+
+Two small-signal current injections at 24 MHz, into XIN and into XOUT, give the
+impedance matrix. Its inverse is the pi network of the course chapter's Pierce
+analysis: C1 and C2 to ground, C3 across, and the transconductance gm.
+"""
+
+import numpy as np
+
+from . import circuit, spice
+
+
+def deck(points):
+    """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
+    control = [".control", "save v(xin) v(xout)"]
+    for index, (code, trim) in enumerate(points):
+        control.append(circuit.alter(code, trim))
+        for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):
+            control += [
+                "alterparam inject_xin=%d" % first,
+                "alterparam inject_xout=%d" % second,
+                "reset",
+                "ac lin 1 %g %g" % (circuit.FREQUENCY, circuit.FREQUENCY),
+                "let zre1 = real(v(xin))",
+                "let zim1 = imag(v(xin))",
+                "let zre2 = real(v(xout))",
+                "let zim2 = imag(v(xout))",
+                "echo \"z1%s_re_%d = $&zre1\"" % (port, index),
+                "echo \"z1%s_im_%d = $&zim1\"" % (port, index),
+                "echo \"z2%s_re_%d = $&zre2\"" % (port, index),
+                "echo \"z2%s_im_%d = $&zim2\"" % (port, index),
+            ]
+    control.append(".endc")
+    return circuit.oscillator(*points[0]) + """
+.param inject_xin=1 inject_xout=0
+Iin 0 xin dc 0 ac {inject_xin}
+Iout 0 xout dc 0 ac {inject_xout}
+""" + "\n".join(control)
+
+
+def impedance_matrices(values, count):
+    """The 2x2 impedance matrix of each point from the printed measures."""
+    matrices = []
+    for index in range(count):
+        matrix = np.zeros((2, 2), dtype=complex)
+        for row in (1, 2):
+            for column in (1, 2):
+                key = "z%d%d_%%s_%d" % (row, column, index)
+                try:
+                    matrix[row - 1, column - 1] = values[key % "re"] + 1j * values[key % "im"]
+                except KeyError as missing:
+                    raise spice.SimulationError("measure %s missing" % missing) from None
+        matrices.append(matrix)
+    return matrices
+
+
+def pi_network(matrix, omega):
+    """C1, C2, C3, gm and the arm's impedance Zc from one impedance matrix."""
+    admittance = np.linalg.inv(matrix)
+    y1 = admittance[0, 0] + admittance[0, 1]
+    y2 = admittance[1, 1] + admittance[0, 1]
+    y3 = -admittance[0, 1]
+    gm = admittance[1, 0] - admittance[0, 1]
+    zc = matrix[0, 0] - matrix[0, 1] - matrix[1, 0] + matrix[1, 1]
+    return {"c1": y1.imag / omega, "c2": y2.imag / omega, "c3": y3.imag / omega,
+            "g1": y1.real, "g2": y2.real, "g3": y3.real, "gm": gm.real, "zc": zc}
+
+
+def measure(points, name="network"):
+    """Pi network of each (code, trim) point."""
+    text = spice.run(name, deck(points))
+    values = spice.measures(text)
+    omega = 2 * np.pi * circuit.FREQUENCY
+    return [pi_network(matrix, omega) for matrix in impedance_matrices(values, len(points))]

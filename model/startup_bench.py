@@ -1,0 +1,46 @@
+"""Start-up bench: enable to 70 mV of base amplitude from a 1 uV seed."""
+
+import sys
+
+import numpy as np
+
+from . import circuit, harmonic, spice, startup, zc1
+
+SEED = 1e-6
+TARGET = 70e-3
+TRIMS = (0, 63)
+FULL_SCALE = 31
+
+
+def bias_settling(trim):
+    """Time from the enable edge until the base is within 5 mV of its final DC."""
+    body = circuit.oscillator(FULL_SCALE, trim, enable=[(0, 0), (1e-6, 0), (1.002e-6, 1)]) + """
+.control
+save v(xin)
+tran 2n 41u 0 20n
+%s
+wrdata settle.txt v(xin)
+.endc
+""" % spice.WRDATA
+    spice.run("settle_t%d" % trim, body)
+    _, _, folder = spice.environment()
+    data = spice.read_table(folder / "settle.txt")
+    return harmonic.settling_time(data["time"], data["v(xin)"], 1e-6, 5e-3)
+
+
+def main():
+    times = []
+    for trim in TRIMS:
+        tables = zc1.Tables(trim, name="startup")
+        rows = tables.table(FULL_SCALE)
+        print("trim %d: small-signal -Re{Zc} %.1f ohm" % (trim, rows[0][1]), file=sys.stderr)
+        envelope = startup.envelope_time(lambda a: tables.rneg(FULL_SCALE, a), SEED, TARGET)
+        settle = bias_settling(trim)
+        print("trim %d: bias settles in %.2f us, envelope %.3f ms" % (
+            trim, 1e6 * settle, 1e3 * envelope), file=sys.stderr)
+        times.append(settle + envelope)
+    print("time_ms = %.4g" % (1e3 * max(times)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,108 @@
+"""Large-signal circuit impedance Zc1(A) of the oscillator, from transistors.
+
+The open motional arm is replaced by a sinusoidal current at 24 MHz, stepped through
+a list of amplitudes. At each step, once the bias has settled, Zc1 is the fundamental
+of V(XIN) - V(XOUT) over the fundamental of the current ("Non-linear effects").
+"""
+
+import numpy as np
+
+from . import circuit, harmonic, spice
+
+SETTLE_CYCLES = 30
+MEASURE_CYCLES = 6
+STEPS_PER_CYCLE = 64
+
+
+def drive(currents, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
+    """PWL amplitude of the drive and the measuring window of each step."""
+    period = 1.0 / circuit.FREQUENCY
+    length = (settle + measure) * period
+    start = 2e-6
+    points, windows = [(0.0, 0.0), (start, 0.0)], []
+    for index, current in enumerate(currents):
+        begin = start + index * length
+        points += [(begin + period, current), (begin + length, current)]
+        windows.append((begin + settle * period, begin + length))
+    return points, windows
+
+
+def deck(code, trim, currents, output="zc1.txt", settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
+    points, windows = drive(currents, settle, measure)
+    stop = windows[-1][1]
+    table = ", ".join("%.12g, %.6g" % point for point in points)
+    omega = 2 * np.pi * circuit.FREQUENCY
+    body = circuit.oscillator(code, trim) + """
+* motional arm replaced by the test current, into XIN and out of XOUT
+Bdrive xout xin I = pwl(time, %s) * sin(%.12g * time)
+.options method=trap
+.control
+save v(xin) v(xout)
+tran %.4g %.6g 0 %.4g
+%s
+wrdata %s v(xin) v(xout)
+.endc
+""" % (table, omega, 1.0 / circuit.FREQUENCY / STEPS_PER_CYCLE, stop,
+       1.0 / circuit.FREQUENCY / STEPS_PER_CYCLE, spice.WRDATA, output)
+    return body, windows
+
+
+def analyse(data, currents, windows):
+    """Rows of base amplitude, -Re{Zc1} and -Im{Zc1}, one for each drive step."""
+    time = data["time"]
+    rows = []
+    omega = 2 * np.pi * circuit.FREQUENCY
+    for current, (start, stop) in zip(currents, windows):
+        base = harmonic.phasor(time, data["v(xin)"], circuit.FREQUENCY, start, stop)
+        voltage = base - harmonic.phasor(time, data["v(xout)"], circuit.FREQUENCY, start, stop)
+        # the drive is current * sin(omega t), whose phasor is -j current
+        impedance = voltage / (-1j * current)
+        rows.append((abs(base), -impedance.real, -impedance.imag))
+    return np.array(rows)
+
+
+def measure(code, trim, currents, name="zc1"):
+    label = "%s_b%d_t%d" % (name, code, trim)
+    body, windows = deck(code, trim, currents, label + ".txt")
+    spice.run(label, body)
+    _, _, folder = spice.environment()
+    data = spice.read_table(folder / (label + ".txt"))
+    return analyse(data, currents, windows)
+
+
+CURRENTS = (2e-6, 25e-6, 60e-6, 100e-6, 150e-6, 210e-6, 290e-6, 400e-6)
+
+
+class Tables:
+    """Large-signal tables of the codes that a sequence visits, measured when first asked."""
+
+    def __init__(self, trim, currents=CURRENTS, name="zc1"):
+        self.trim = trim
+        self.currents = list(currents)
+        self.name = name
+        self.tables = {}
+        self.functions = {}
+
+    def table(self, code):
+        if code not in self.tables:
+            self.tables[code] = measure(code, self.trim, self.currents, self.name)
+        return self.tables[code]
+
+    def rneg(self, code, amplitude):
+        if code not in self.functions:
+            rows = self.table(code)
+            rows = rows[np.argsort(rows[:, 0])]
+            self.functions[code] = _interpolator([(a, r) for a, r, _ in rows])
+        return self.functions[code](amplitude)
+
+    def current_for(self, code, amplitude):
+        """Drive current that gave a base amplitude, interpolated in the table."""
+        rows = self.table(code)
+        order = np.argsort(rows[:, 0])
+        currents = np.asarray(self.currents)[order]
+        return float(np.interp(amplitude, rows[order, 0], currents))
+
+
+def _interpolator(table):
+    from .search import interpolator
+    return interpolator(table)
