@@ -21,11 +21,11 @@ def stdcells():
     return path
 
 
-def alter(code, trim):
-    """Control lines that move the bench to another bias and trim code."""
-    values = ["b%d=%d" % (i, b) for i, b in enumerate(bits(code, 5))]
-    values += ["t%d=%d" % (i, b) for i, b in enumerate(bits(trim, 6))]
-    return "\n".join("alterparam %s" % value for value in values) + "\nreset"
+def alter(code, trim, vddd):
+    """Control lines that move the bench to another bias and trim code in place."""
+    levels = [("b%d" % i, b) for i, b in enumerate(bits(code, 5))]
+    levels += [("t%d" % i, b) for i, b in enumerate(bits(trim, 6))]
+    return "\n".join("alter v%s dc=%g" % (name, vddd * level) for name, level in levels)
 
 
 def bits(value, width):

@@ -12,14 +12,14 @@ from . import circuit, spice
 
 def deck(points):
     """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
+    vddd = spice.corner_param("vddd")
     control = [".control", "save v(xin) v(xout)"]
     for index, (code, trim) in enumerate(points):
-        control.append(circuit.alter(code, trim))
+        control.append(circuit.alter(code, trim, vddd))
         for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):
             control += [
-                "alterparam inject_xin=%d" % first,
-                "alterparam inject_xout=%d" % second,
-                "reset",
+                "alter iin acmag=%d" % first,
+                "alter iout acmag=%d" % second,
                 "ac lin 1 %g %g" % (circuit.FREQUENCY, circuit.FREQUENCY),
                 "let zre1 = real(v(xin))",
                 "let zim1 = imag(v(xin))",
@@ -32,9 +32,8 @@ def deck(points):
             ]
     control.append(".endc")
     return circuit.oscillator(*points[0]) + """
-.param inject_xin=1 inject_xout=0
-Iin 0 xin dc 0 ac {inject_xin}
-Iout 0 xout dc 0 ac {inject_xout}
+Iin 0 xin dc 0 ac 1
+Iout 0 xout dc 0 ac 0
 """ + "\n".join(control)
 
 
