@@ -41,7 +41,7 @@ Bkick arm_kick xout V = 2 * sin(150796447.372 * time) * ((time > 3u) && (time < 
 .options method=trap
 .control
 save v(xout) v(xin) i(vsense)
-tran 0.5n 40u 0 0.5n
+tran 1n 40u 0 1n
 meas tran collector_max_v max v(xout) from=0 to=40u
 meas tran arm_peak_ma max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=12u to=15u

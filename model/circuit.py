@@ -43,6 +43,7 @@ def oscillator(code, trim, enable="dc", motional=None, extra=""):
     """
     lines = [
         ".include %s" % stdcells(),
+        ".include %s" % (ROOT / "ip" / "xtal_osc.spice"),
         ".include %s" % (ROOT / "benches" / "crystal.spice"),
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vddd}",

@@ -34,10 +34,3 @@ def figures(pull, mid=MID_CODE):
     steps = -np.diff(pull) * 1e6
     return {"low_ppm": relative[-1], "high_ppm": relative[0],
             "step_max_ppm": float(np.max(steps)), "step_min_ppm": float(np.min(steps))}
-
-
-def trim_code(pull, target_hz, series_hz=None):
-    """The code whose oscillation frequency lies closest to target_hz."""
-    series_hz = series_hz or pierce.series_resonance()
-    frequency = series_hz * (1 + np.asarray(pull))
-    return int(np.argmin(np.abs(frequency - target_hz)))

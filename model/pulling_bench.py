@@ -7,12 +7,17 @@ import numpy as np
 from . import circuit, pierce, pulling, search, trim, zc1
 
 CHECK_PPM = 2.0
+# drive steps that bracket the steady amplitude of the checked code (about 150 mV
+# at bias code 8, where -Re{Zc1} falls through 60 ohm)
+CHECK_CURRENTS = (150e-6, 210e-6, 290e-6, 400e-6)
 
 
 def large_signal_pulling(code, trim_code, rm=pierce.RM):
     """Pulling from Zc1 at the code's steady amplitude, where -Re{Zc1} = Rm."""
-    rows = zc1.Tables(trim_code, name="pulling_check").table(code)
+    rows = zc1.Tables(trim_code, CHECK_CURRENTS, name="pulling_check").table(code)
     rows = rows[np.argsort(rows[:, 0])]
+    if rows[0, 1] <= rm:
+        raise SystemExit("the check's first drive step is already above the steady amplitude")
     amplitude = search.steady_amplitude([(a, r) for a, r, _ in rows], rm)
     reactance = np.interp(np.log(amplitude), np.log(rows[:, 0]), rows[:, 2])
     omega = 2 * np.pi * circuit.FREQUENCY

@@ -9,9 +9,12 @@ import numpy as np
 
 from . import circuit, harmonic, spice
 
-SETTLE_CYCLES = 30
-MEASURE_CYCLES = 6
-STEPS_PER_CYCLE = 64
+# Against 64 steps a cycle, 30 settling and 6 measured cycles, these settings move
+# -Re{Zc1} by at most 1.5 ohm and the amplitude by 0.5% (trim code 37, bias code 8, tt)
+# in under half the run time.
+SETTLE_CYCLES = 20
+MEASURE_CYCLES = 4
+STEPS_PER_CYCLE = 32
 
 
 def drive(currents, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):

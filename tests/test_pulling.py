@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import pierce, pulling
+from model import pierce, pulling, trim
 
 OMEGA = 2 * math.pi * 24e6
 
@@ -45,8 +45,25 @@ def test_figures_need_all_codes():
         pulling.figures([1e-6] * 20)
 
 
-def test_trim_code_picks_nearest_frequency():
-    series = pierce.series_resonance()
-    pull = np.linspace(400e-6, 280e-6, 64)
-    target = series * (1 + pull[40])
-    assert pulling.trim_code(pull, target) == 40
+def falling(step_hz=1000.0, top_hz=24.05e6):
+    """A bank whose frequency falls by step_hz each code, and a log of its runs."""
+    runs = []
+
+    def frequency(codes):
+        runs.append(list(codes))
+        return [top_hz - step_hz * code for code in codes]
+    return frequency, runs
+
+
+def test_trim_finds_the_nearest_code():
+    frequency, runs = falling()
+    assert trim.successive_approximation(frequency, 24.05e6 - 40300.0) == 40
+    assert trim.successive_approximation(frequency, 24.05e6 - 40700.0) == 41
+    # six trials and one comparison of two codes, never a sweep
+    assert len(runs) == 14 and max(len(r) for r in runs) == 2
+
+
+def test_trim_ends_of_the_range():
+    frequency, _ = falling()
+    assert trim.successive_approximation(frequency, 24.1e6) == 0
+    assert trim.successive_approximation(frequency, 23.9e6) == 63
