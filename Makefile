@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/xtal.toml
 CORNER ?= tt
-BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup
+BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
 
 .PHONY: setup test unit signoff main pending rm20 $(BENCHES)
 

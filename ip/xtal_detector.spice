@@ -8,8 +8,8 @@ XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matchi
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR3 vbr vbm VSS rhigh w=0.5u l=2.5u $ 8.5 kohm, PTAT part of the offset (9 mV at tt)
-XR2 vbm vbd VSS rhigh w=0.5u l=18.3u $ 60 kohm against R1, Vbe part of the offset (26 mV at tt)
+XR3 vbr vbm VSS rhigh w=0.5u l=2.23u $ 7.6 kohm, PTAT part of the offset (8 mV at tt)
+XR2 vbm vbd VSS rhigh w=0.5u l=16.3u $ 53 kohm against R1, Vbe part of the offset (23 mV at tt)
 XR1 vbd n1 VSS rhigh w=0.5u l=45u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
 XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
@@ -24,9 +24,18 @@ XCS vc VSS cap_cmim w=18u l=18u $ 0.49 pF takes the detector collector pulses
 * detect the crests
 XCC XIN base cap_cmim w=16u l=16u $ 0.38 pF, large against the 70 fF at the base
 XRB base vbd VSS rhigh w=0.5u l=140u b=9 $ 4.5 Mohm, input loss above 2 Mohm at bcs
-XQD vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+* eight followers a side, because the kit draws 10% area mismatch for each npn
+* whatever its size, and only separate devices average it
+XQD1 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD2 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD3 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD4 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD5 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD6 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD7 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD8 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
-XMSD hold IDET VSS VSS sg13_hv_nmos w=1u l=4u $ unit sink
+XMSD hold IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, for matching
 
 * lower the hold node while AMPHI is low
 XMSW hold amphib hyst VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum switch
@@ -35,9 +44,16 @@ XMSH hyst IDET VSS VSS sg13_hv_nmos w=0.5u l=50u $ 17 nA, about 0.9 mV at the ho
 * make the reference
 XCCR rbase VSS cap_cmim w=16u l=16u $ matches XCC
 XRBR rbase vbr VSS rhigh w=0.5u l=140u b=9 $ matches XRB
-XQR vc rbase ref VSS npn13G2 Nx=1 $ matches XQD
+XQR1 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD1
+XQR2 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD2
+XQR3 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD3
+XQR4 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD4
+XQR5 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD5
+XQR6 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD6
+XQR7 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD7
+XQR8 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD8
 XCHR ref VSS cap_cmim w=50u l=50u $ matches XCH
-XMSR ref IDET VSS VSS sg13_hv_nmos w=1u l=4u $ matches XMSD
+XMSR ref IDET VSS VSS sg13_hv_nmos w=4u l=16u $ matches XMSD
 
 * tie hold to the reference until the equalizer releases
 XMEQ hold notready ref VSS sg13_hv_nmos w=0.5u l=4u $ long L limits the follower current at the enable step
@@ -48,10 +64,10 @@ XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, 290 kHz pole
 
 * compare, first stage
 XMT tail pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, for delay on a slow ramp
-XM1 mirror ref tail tail sg13_hv_pmos w=8u l=4u $ large area against Vth mismatch
-XM2 o1 holdf tail tail sg13_hv_pmos w=8u l=4u $ matches XM1
-XM3 mirror mirror VSS VSS sg13_hv_nmos w=1u l=4u $ long L for gain and matching
-XM4 o1 mirror VSS VSS sg13_hv_nmos w=1u l=4u $ matches XM3
+XM1 mirror ref tail tail sg13_hv_pmos w=16u l=4u ng=2 $ large area against Vth mismatch
+XM2 o1 holdf tail tail sg13_hv_pmos w=16u l=4u ng=2 $ matches XM1
+XM3 mirror mirror VSS VSS sg13_hv_nmos w=4u l=16u $ 64 um2, its mismatch reaches the input almost whole
+XM4 o1 mirror VSS VSS sg13_hv_nmos w=4u l=16u $ matches XM3
 
 * compare, second stage
 XM5 x o1 VSS VSS sg13_hv_nmos w=0.5u l=2u $ XM4 density, small gate load on o1

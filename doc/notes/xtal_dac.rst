@@ -11,9 +11,10 @@ fingers with a cascode and a replica switch. The cascode gate is taken one
 rhigh drop below the mirror gate, so the mirror drains sit 0.3 to 0.4 V below
 VDDA rather than a full VGS. The cascode gate net is the IBIAS pin itself.
 
-IOUT is made of 31 identical unit cells in binary groups of 1, 2, 4, 8 and 16.
-Each cell holds an 8-finger mirror device, a series switch, a cascode and an
-NMOS that pulls the cascode source to VSS while the switch is open. The
+IOUT is made of 31 units in binary groups of 1, 2, 4, 8 and 16. A unit is an
+8-finger mirror device, a series switch, a cascode and an NMOS that pulls the
+cascode source to VSS while the switch is open, and each group is drawn as four
+devices with that many times the unit's fingers. The
 ICLAMP (12 fingers) and IDET (25 fingers) sources are built the same way and
 are switched by the enable alone.
 

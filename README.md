@@ -1,0 +1,78 @@
+# lizard-xtal
+
+lizard-xtal is a 24 MHz Pierce crystal oscillator hard macro on IHP SG13G2. It is the
+reference clock of a processor that sleeps with the oscillator off, so it must start
+within 2 ms from a worst-case crystal (5 fF, 60 ohm, 3 pF shunt) and settle at a low,
+safe amplitude. The design is done by negative-resistance analysis: at full bias the
+circuit's -Re{Zc} stays far above the crystal's motional resistance and inside the
+existence limit set by C3, and a wake-up search then lowers the bias to the smallest
+code whose amplitude stays above the detector's threshold. A production trim code
+sets the load capacitance.
+
+The core runs from 3.0 to 3.6 V (VDDA), the logic and clock output from 1.08 to
+1.32 V (VDDD), over -40 to 105 C. The bias current (PTAT, 10 uA at 27 C) and the search
+clock come from the chip.
+
+## Block diagram
+
+```
+ IBIAS ─►┌──────────┐ IOUT ┌─────────────────────────┐
+ EN ────►│ xtal_dac │─────►│ xtal_core               │
+ B[4:0]─►│          │ICLAMP│ series clamp ─► XOUT    │◄── VDDA
+         │          │─────►│ npn13G2, Rf XOUT-XIN    │
+         └──┬───────┘      └──┬────────────────┬─────┘
+   ENA, ENAB, IDET         XIN│  ┌─crystal─┐   │XOUT
+            │                 ├──┤         ├───┤
+ AMPHI ◄─┌──▼──────────┐      │  └─────────┘   │
+         │xtal_detector│◄─────┤                │
+         └─────────────┘  ┌───▼──────┐   ┌─────▼────┐
+ CLKOUT◄─┌────────────┐   │xtal_bank │   │xtal_bank │◄── T[5:0]
+         │xtal_squarer│◄──│ (C1)     │   │ (C2)     │
+         └────────────┘   └──────────┘   └──────────┘
+```
+
+| Block | File | Contents |
+|---|---|---|
+| xtal_core | ip/xtal_core.spice | npn13G2 in common emitter, rhigh feedback resistor, sg13_hv NMOS series clamp held in triode by its gate stack, pull-downs and the enable sequence |
+| xtal_bank | ip/xtal_bank.spice | fixed cap_cmim and six binary cap_cmim bits (LSB 0.095 pF) with sg13_lv switches, drivers and a leakage-tracking plate bias |
+| xtal_dac | ip/xtal_dac.spice | 5-bit cascoded sg13_hv PMOS DAC from IBIAS, level shifters, clamp and detector bias outputs; EN cuts IOUT and ICLAMP at once |
+| xtal_detector | ip/xtal_detector.spice | AC-coupled npn follower peak detector, replica, offset stack, hysteresis comparator and enable blanking |
+| xtal_squarer | ip/xtal_squarer.spice | cap_cmim coupling, self-biased inverter with a replica, gain stage and buffer into VDDD |
+| xtal_osc | ip/xtal_osc.spice | the five blocks with estimated wire loads, included by the benches |
+
+The successive-approximation search logic is not built yet. Its sequence is
+modelled in model/search.py, which the search, power and main benches run.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, GNU
+make and `patch`. The sign-off tool `signoff` must be installed. It is the project's
+sign-off: only a last line of SIGNOFF PASS is signed off. While rows stay on
+signoff/pending, `signoff run` ends in SIGNOFF OPEN.
+
+Set up and run the main bench (the whole oscillator one code either side of the
+search's result) at the typical corner:
+
+    make main
+
+Set up and run every test, then `signoff run` on every configuration in signoff/:
+
+    make test
+
+`make BENCH CORNER=slow` runs one bench at one corner, for example `make clamp
+CORNER=fast`. `make rm20` runs the search with a 20 ohm crystal.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | the blocks, one hand-written SPICE subcircuit each |
+| benches/ | plain ngspice benches, the crystal and board model |
+| model/ | the Python model and the command benches that call it |
+| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
+| tests/ | unit tests of the model and the measurements, and the planted faults |
+| doc/ | design review and design notes |
