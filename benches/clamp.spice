@@ -38,12 +38,16 @@ Xarm xin arm_sense xtal_motional rm=60
 Vsense arm_sense arm_kick 0
 Bkick arm_kick xout V = 2 * sin(150796447.372 * time) * ((time > 3u) && (time < 8.3u) ? 1 : 0)
 
+* 0.5 ns steps: at 1 ns trap stopped on the npn at the fast corner, and the
+* collector peak read 30 mV low
 .options method=trap
 .control
-save v(xout) v(xin) i(vsense)
-tran 1n 40u 0 1n
+save v(xout) v(xin) i(vsense) v(xosc.xbank2.plate5)
+tran 0.5n 40u 0 0.5n
 meas tran collector_max_v max v(xout) from=0 to=40u
 meas tran arm_peak_ma max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=12u to=15u
+* drain of the off MSB switch on XOUT, which the enable step lifts
+meas tran plate_max_v max v(xosc.xbank2.plate5) from=0 to=40u
 .endc
 .end

@@ -5,14 +5,18 @@
 .param cnode=8p
 .param fosc=24e6
 
+Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Ven en_src 0 {vddd}
 Ren en_src en 1k
 
-* base node: its capacitance, driven by the arm current, biased at a core base level
+* base node: its capacitance, driven by the arm current
 Cnode xin 0 {cnode}
 Isig 0 xin SIN(0 {2*3.14159265*fosc*cnode*base_mv*1e-3} {fosc})
-Vbase vb 0 0.8
+
+* base level: one npn Vbe at about 100 uA, as the core's base at full bias
+Rcore vdda vb 25k
+Xcore vb vb 0 0 npn13G2 Nx=1
 Rbase vb xin 20k
 
 Xsq xin en clkout vddd 0 xtal_squarer

@@ -74,8 +74,8 @@ sources.
 ================================== ========= ========= =========
 Figure                             slow      tt        fast
 ================================== ========= ========= =========
-Trip, rising                       85.6 mV   87.3 mV   86.7 mV
-Release, falling                   81.4 mV   83.5 mV   82.6 mV
+Trip, rising                       86.3 mV   88.0 mV   87.2 mV
+Release, falling                   79.7 mV   82.0 mV   81.6 mV
 Power, VDDA and VDDD               11.2 uW   15.9 uW   21.8 uW
 Hold time constant, 100 to 80 mV   0.30 us   0.25 us   0.25 us
 Trip delay, 60 to 100 mV step      1.7 us    1.3 us    0.9 us
@@ -87,6 +87,12 @@ XIN shunt resistance at 24 MHz     5.5 Mohm  4.4 Mohm  3.3 Mohm
 Base over XIN at 24 MHz            0.855     0.844     0.831
 ================================== ========= ========= =========
 
+The trip and release rows come from the trip bench on the schematic
+(``signoff sim signoff/xtal.toml trip --corner CORNER --samples 0``) with the
+eight followers a side described below. The other rows were measured on the
+earlier cut with one follower a side and the smaller comparator, and have not
+been run again since.
+
 The enable rows are taken with IDET switched on with ENA and XIN rising from
 0 to 0.8 V in 2 us, and they are the later of that case and a constant IDET.
 The hysteresis measured on the ramp (about 4 mV) contains about 0.9 mV of
@@ -95,10 +101,12 @@ comparator delay, mostly on the rising edge. A slower envelope shows less.
 Limits
 ------
 
-The trip window has been run on typical models only. It holds 4 to 6 mV of
-margin on each side, but comparator and follower mismatch have not been
-simulated. The offset's PTAT part follows the rhigh sheet, so a res corner
-that is not paired with its usual temperature moves the trip by about 2.5 mV.
+Under fixed-seed mismatch (10 samples at tt, trip bench) the trip spreads from
+84.1 to 92.4 mV and the release from 78.0 to 86.5 mV, with a sigma of about
+3 mV. Both stay inside 77 to 93 mV at tt with 1 mV to spare, which leaves
+little room at the other corners, where the nominal release sits lower. The
+offset's PTAT part follows the rhigh sheet, so a res corner that is not paired
+with its usual temperature moves the trip by about 2.5 mV.
 
 Design notes
 ------------
@@ -137,3 +145,18 @@ Hysteresis too wide
     tenth of a unit, and most of the rest from 2 to 3 us of comparator delay on
     the ramp. The sink is now a twenty-fifth of a unit, and the comparator tail
     is two units with a smaller second-stage gate.
+
+Offset under mismatch
+    The first mismatch run (10 samples at tt) spread the trip from 73.3 to
+    94.3 mV with a sigma of 6.1 mV, so three samples left the 77 to 93 mV
+    window. The kit draws a 10 % area mismatch for every npn13G2 whatever its
+    Nx, which alone gives about 3.7 mV between two single followers, and the
+    comparator's 4 um2 mirror load added a few millivolts more. Each side now
+    has eight followers in parallel, and the sinks, the input pair and the
+    mirror load have 16 times their former gate area at the same W/L. The sigma
+    fell to 3.0 mV. The larger comparator moved the trip up by 6 mV and widened
+    the ramp hysteresis to 6 mV, so R2 and R3 were shortened by 11 % to centre
+    the trip at 88 mV. With npn mismatch left out the sigma is still 2.9 mV,
+    and with MOS mismatch left out 2.5 mV, so what remains is spread over
+    several devices.
+
