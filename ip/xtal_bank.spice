@@ -1,5 +1,5 @@
 * xtal_bank trim capacitor bank
-.subckt xtal_bank NODE T0 T1 T2 T3 T4 T5 VDDD VSS
+.subckt xtal_bank NODE T0 T1 T2 T3 T4 T5 EN VDDD VSS
 
 * fixed load
 * This one value sets C(0). At 46.8 um the whole node is 5.1 pF at code 0 (tt), and each
@@ -16,6 +16,20 @@ XREPLICA BIAS VSS VSS VSS sg13_lv_nmos w=8.48u l=0.13u ng=8
 * six units against eight replica fingers, a gain of 8/6 that sets the plates near 0.6 V
 XMIRROR BIAS BIAS VDDD VDDD sg13_lv_pmos w=0.9u l=2u ng=6
 
+* enable hold
+* Every switch is kept on while EN is low and for about 5 us after it rises, so the
+* plates of the off bits sit at VSS while the core lifts NODE to its DC level. Left
+* floating, an off plate follows the whole step (1.48 V on its switch drain at tt).
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XENP ENB EN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+XCHARGE HOLD ENB VDDD VDDD sg13_lv_pmos w=0.15u l=40u $ weak pull-up, the hold ends 4.6 to 6.5 us after EN
+XCLEAR HOLD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears at once when EN falls
+XHOLDCAP HOLD VSS cap_cmim w=28u l=28u $ 1.2 pF
+XRDN READYB HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XRDP READYB HOLD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+XRBN READY READYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum inverter
+XRBP READY READYB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u $ minimum inverter
+
 * bit 0
 * unit capacitor, 95 fF of step once the off residue is taken off
 XUNIT0_0 NODE PLATE0 cap_cmim w=7.955u l=7.955u
@@ -26,8 +40,11 @@ XPULL0 PLATE0 BIAS VDDD VDDD sg13_lv_pmos w=0.15u l=2.5u ng=1
 * minimum driver, the code is static
 XN0A TBAR0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP0A TBAR0 T0 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN0B GATE0 TBAR0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* switch on while READY is low; the series NMOS pair is twice the inverter's width
+XN0B GATE0 TBAR0 STACK0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN0C STACK0 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP0B GATE0 TBAR0 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP0C GATE0 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * bit 1
 XUNIT1_0 NODE PLATE1 cap_cmim w=7.955u l=7.955u
@@ -38,8 +55,10 @@ XSWITCH1 PLATE1 GATE1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 XPULL1 PLATE1 BIAS VDDD VDDD sg13_lv_pmos w=0.3u l=2u ng=2
 XN1A TBAR1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP1A TBAR1 T1 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN1B GATE1 TBAR1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN1B GATE1 TBAR1 STACK1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN1C STACK1 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP1B GATE1 TBAR1 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP1C GATE1 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * bit 2
 XUNIT2_0 NODE PLATE2 cap_cmim w=7.955u l=7.955u
@@ -51,8 +70,10 @@ XSWITCH2 PLATE2 GATE2 VSS VSS sg13_lv_nmos w=8.48u l=0.13u ng=8
 XPULL2 PLATE2 BIAS VDDD VDDD sg13_lv_pmos w=0.6u l=2u ng=4
 XN2A TBAR2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP2A TBAR2 T2 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN2B GATE2 TBAR2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN2B GATE2 TBAR2 STACK2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN2C STACK2 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP2B GATE2 TBAR2 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP2C GATE2 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * bit 3
 XUNIT3_0 NODE PLATE3 cap_cmim w=7.955u l=7.955u
@@ -67,8 +88,10 @@ XSWITCH3 PLATE3 GATE3 VSS VSS sg13_lv_nmos w=16.96u l=0.13u ng=16
 XPULL3 PLATE3 BIAS VDDD VDDD sg13_lv_pmos w=1.2u l=2u ng=8
 XN3A TBAR3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP3A TBAR3 T3 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN3B GATE3 TBAR3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN3B GATE3 TBAR3 STACK3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN3C STACK3 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP3B GATE3 TBAR3 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP3C GATE3 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * bit 4
 XUNIT4_0 NODE PLATE4 cap_cmim w=7.955u l=7.955u
@@ -91,8 +114,10 @@ XSWITCH4 PLATE4 GATE4 VSS VSS sg13_lv_nmos w=33.92u l=0.13u ng=32
 XPULL4 PLATE4 BIAS VDDD VDDD sg13_lv_pmos w=2.4u l=2u ng=16
 XN4A TBAR4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP4A TBAR4 T4 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN4B GATE4 TBAR4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN4B GATE4 TBAR4 STACK4 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN4C STACK4 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP4B GATE4 TBAR4 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP4C GATE4 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 * bit 5
 XUNIT5_0 NODE PLATE5 cap_cmim w=7.955u l=7.955u
@@ -131,7 +156,9 @@ XSWITCH5 PLATE5 GATE5 VSS VSS sg13_lv_nmos w=67.84u l=0.13u ng=64
 XPULL5 PLATE5 BIAS VDDD VDDD sg13_lv_pmos w=4.8u l=2u ng=32
 XN5A TBAR5 T5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP5A TBAR5 T5 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
-XN5B GATE5 TBAR5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XN5B GATE5 TBAR5 STACK5 VSS sg13_lv_nmos w=0.6u l=0.13u
+XN5C STACK5 READY VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP5B GATE5 TBAR5 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
+XP5C GATE5 READY VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 
 .ends xtal_bank

@@ -8,9 +8,9 @@ XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matchi
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR3 vbr vbm VSS rhigh w=0.5u l=2.23u $ 7.6 kohm, PTAT part of the offset (8 mV at tt)
-XR2 vbm vbd VSS rhigh w=0.5u l=16.3u $ 53 kohm against R1, Vbe part of the offset (23 mV at tt)
-XR1 vbd n1 VSS rhigh w=0.5u l=45u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
+XR3 vbr vbm VSS rhigh w=1u l=4.12u $ 7.6 kohm at 1 um width for matching, PTAT part of the offset (8 mV at tt)
+XR2 vbm vbd VSS rhigh w=1u l=30.1u $ 53 kohm at 1 um width, against R1, Vbe part of the offset (23 mV at tt)
+XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe, 1 um wide as R2
 XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
 
@@ -24,7 +24,7 @@ XCS vc VSS cap_cmim w=18u l=18u $ 0.49 pF takes the detector collector pulses
 * detect the crests
 XCC XIN base cap_cmim w=16u l=16u $ 0.38 pF, large against the 70 fF at the base
 XRB base vbd VSS rhigh w=0.5u l=140u b=9 $ 4.5 Mohm, input loss above 2 Mohm at bcs
-* eight followers a side, because the kit draws 10% area mismatch for each npn
+* sixteen followers a side, because the kit draws 10% area mismatch for each npn
 * whatever its size, and only separate devices average it
 XQD1 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD2 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
@@ -34,12 +34,20 @@ XQD5 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD6 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD7 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD8 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD9 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD10 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD11 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD12 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD13 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD14 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD15 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
+XQD16 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
 XMSD hold IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, for matching
 
 * lower the hold node while AMPHI is low
 XMSW hold amphib hyst VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum switch
-XMSH hyst IDET VSS VSS sg13_hv_nmos w=0.5u l=50u $ 17 nA, about 0.9 mV at the hold node
+XMSH hyst IDET VSS VSS sg13_hv_nmos w=0.5u l=100u $ 9 nA, about 0.5 mV at the hold node
 
 * make the reference
 XCCR rbase VSS cap_cmim w=16u l=16u $ matches XCC
@@ -52,6 +60,14 @@ XQR5 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD5
 XQR6 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD6
 XQR7 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD7
 XQR8 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD8
+XQR9 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD9
+XQR10 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD10
+XQR11 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD11
+XQR12 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD12
+XQR13 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD13
+XQR14 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD14
+XQR15 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD15
+XQR16 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD16
 XCHR ref VSS cap_cmim w=50u l=50u $ matches XCH
 XMSR ref IDET VSS VSS sg13_hv_nmos w=4u l=16u $ matches XMSD
 
