@@ -130,18 +130,26 @@ Second review
    * - RR4
      - medium
      - At enable the collector steps up while the off bits' plates sit at their bias,
-       so an sg13_lv switch drain can see about 2 V.
-     - See the bank design notes for what the first cut measured. The enable hold of
-       RR1 keeps the collector low for the first 2 us but does not remove the step.
-     - Listed on the pending list until the bank gets an answer.
+       so an sg13_lv switch drain can see about 2 V (1.48 V seen at tt in the clamp
+       bench with trim code 0).
+     - xtal_bank has an EN input and keeps every switch on while EN is low and for
+       about 5 us after it rises, so the plates stay at VSS while the node settles.
+     - clamp at every corner prints plate_max_v, the MSB switch drain on XOUT at trim
+       code 0, held at 1.32 V or less by a row of the project's own (0.63 V at slow,
+       0.79 V at tt, 1.04 V at fast). The hold raises the re-enable collector peak to
+       1.37 V at slow, which the collector row still holds.
    * - RR5
      - medium
      - The detector's trip window holds offset, drift and hysteresis, but no bench
-       simulates mismatch of the detector.
-     - The detector's trip and release are run with fixed-seed mismatch samples at
-       every corner.
+       simulates mismatch of the detector. Once simulated, the first cut's trip
+       spread from 73 to 94 mV over 10 samples at tt.
+     - Sixteen followers a side, because the kit's npn mismatch does not shrink with
+       Nx, and larger sinks, input pair and mirror load. The trip sigma fell from
+       6.1 to about 3.2 mV, which still leaves samples outside the window at slow
+       and fast.
      - trip bench, 10 samples at each corner, rows of the project's own for trip and
-       release within 77 to 93 mV.
+       release within 77 to 93 mV. The rows are on the pending list with their
+       measured spread.
    * - RR6
      - medium
      - The core and the two banks are drawn and extracted apart, so XIN-XOUT coupling
