@@ -60,8 +60,9 @@ First review
        that applies code 0 lets the oscillation die.
      - The wait pin counts ticks of 64 clocks, the wait is tripled for 20 ohm, and no
        trial or result is ever code 0.
-     - ``make rm20`` runs the search bench at tt with Rm = 20 ohm; its result is
-       recorded in the datasheet notes. tests/test_search.py has the Icrit/3 case.
+     - ``make rm20`` runs the search bench at tt with Rm = 20 ohm; its last result
+       (code 3, 127.6 mV, passed) is in the search notes. tests/test_search.py has
+       the Icrit/3 case.
    * - DR6
      - high
      - The DAC step grows with absolute temperature, so a high threshold plus one step

@@ -35,14 +35,14 @@ at enable, the plate followed almost the whole step, and the clamp bench (trim c
 0, tt) showed 1.48 V on the MSB switch drain. The bank now has an EN input. While EN
 is low, and for 4.6 to 6.5 us after it rises, every switch is held on, so the plates
 sit at VSS while the node settles. The off bits are then released with their plates
-at 0 V, and the bias brings them back to 0.6 V. The clamp bench now reads 0.79 V at
-tt and 1.04 V at fast on that drain, the largest value being the ordinary swing
-during full-bias drive.
+at 0 V, and the bias brings them back to 0.6 V. The clamp bench now reads 0.63 V at
+slow, 0.79 V at tt and 1.04 V at fast on that drain (schematic), the largest value
+being the ordinary swing during full-bias drive.
 
 The hold costs collector margin when EN rises while the crystal still rings. During
 the hold both nodes carry 11 pF, so the swing is small and the collector's DC sits
 high. When the bits open, the same crystal current swings a 5 pF node, and the first
 crests sit on the old DC level before the base bias, through Rf, catches up. The
-clamp bench's re-enable case peaks at 1.30 V at tt (1.03 V before the hold) and
-1.12 V at fast, under the 1.5 V limit. Releasing the bits slowly over tens of
+clamp bench's re-enable case peaks at 1.37 V at slow, 1.30 V at tt (1.03 V before
+the hold) and 1.12 V at fast, under the 1.5 V limit. Releasing the bits slowly over tens of
 microseconds would remove this, at the cost of a slower and less sharp driver.

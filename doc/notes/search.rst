@@ -1,0 +1,32 @@
+Wake-up search notes
+====================
+
+The search sequence is modelled in model/search.py and runs on the envelope
+equation, fed by each visited code's large-signal -Re{Zc1}(A) from the whole
+oscillator on transistors. The search RTL is not written yet, and it must follow
+the same sequence: blanking after enable, trials that end as soon as amp_hi falls,
+a return to the last passing code, and a result that is never code 0.
+
+20 ohm crystal
+--------------
+
+A 20 ohm crystal is legal, and it triples the relaxation time of every code, so
+the wait pin is set to 3,300 ticks in place of 1,100. ``make rm20`` runs the search
+bench at tt with Rm = 20 ohm on the schematic. Its last run gave:
+
+======================== =========
+Figure                   Value
+======================== =========
+Trim code                37
+First trip               0.44 ms
+Result code              3
+Done                     36.1 ms
+Steady base amplitude    127.6 mV
+Lowest amplitude after
+the first trip           82.5 mV
+======================== =========
+
+Code 2 settles at 78.6 mV, below the 87.8 mV trip, so its trial failed and code 3
+was restored at once. The amplitude never fell below the release level, so the
+clock stayed usable through the whole search. The amplitude is inside the
+specification's 70 to 150 mV window. Only tt has been run with 20 ohm.
