@@ -42,6 +42,8 @@ def oscillator(code, trim, enable="dc", motional=None, extra=""):
     dict with rm and the kick that preloads the arm.
     """
     lines = [
+        "* the npn at zero bias, cold, needs more Newton steps in the operating point",
+        ".options itl1=500",
         ".include %s" % stdcells(),
         ".include %s" % (ROOT / "ip" / "xtal_osc.spice"),
         ".include %s" % (ROOT / "benches" / "crystal.spice"),

@@ -15,9 +15,8 @@ FULL_SCALE = 31
 def bias_settling(trim):
     """Time from the enable edge until the base is within 5 mV of its final DC."""
     body = circuit.oscillator(FULL_SCALE, trim, enable=[(0, 0), (1e-6, 0), (1.002e-6, 1)]) + """
-* no crystal here, so gear can serve: trap stopped on the npn at the enable edge,
-* and the disabled operating point needs more Newton iterations with the npn off
-.options method=gear itl1=500
+* no crystal here, so gear can serve: trap stopped on the npn at the enable edge
+.options method=gear
 .control
 save v(xin)
 tran 2n 41u 0 20n
