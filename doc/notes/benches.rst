@@ -17,3 +17,17 @@ Interleaved simulator output
 ngspice writes its notes to standard error and the measures to standard output.
 Sent to one file they interleaved mid-line, and a measure line was lost. The bench
 runner now keeps the two streams in separate files and checks both for errors.
+
+Convergence at the enable edge and at zero bias
+-----------------------------------------------
+
+The start-up bench's bias-settling run stopped with "timestep too small" on the
+core npn just after the enable edge, and with the planted reference fault its
+disabled operating point failed outright. With the motional arm open nothing
+measures an envelope there, so that run and the wake-up bench use gear. At the slow
+corner (-40 C) the locus bench's zero-bias point, where the npn carries no current,
+failed its operating point as well. Every command bench's deck now allows 500
+Newton steps for the operating point.
+
+A 1 ns step in the clamp bench stopped trap on the npn at the fast corner, and it
+read the collector peak 30 mV low. The bench runs at 0.5 ns.
