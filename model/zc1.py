@@ -38,7 +38,9 @@ def deck(code, trim, currents, output="zc1.txt", settle=SETTLE_CYCLES, measure=M
     body = circuit.oscillator(code, trim) + """
 * motional arm replaced by the test current, into XIN and out of XOUT
 Bdrive xout xin I = pwl(time, %s) * sin(%.12g * time)
-.options method=trap
+* tighter absolute tolerances: at the default ones trap stopped on the npn in a
+* fast-corner mismatch sample
+.options method=trap abstol=1e-13 vntol=1e-7
 .control
 save v(xin) v(xout)
 tran %.4g %.6g 0 %.4g
