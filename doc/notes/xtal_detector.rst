@@ -5,11 +5,11 @@ Design
 ------
 
 The detector tells the search logic whether the base amplitude is above about
-85 mV peak. XIN is coupled by a 0.38 pF cap_cmim to the base of an npn
-follower, which is biased through 4.5 Mohm of rhigh. The follower's emitter
-drives a 3.75 pF hold capacitor and a 0.5 uA sink, so it rides near the
-positive crests. A replica follower with the same coupling capacitor, bias
-resistor, hold capacitor and sink carries no signal and gives the reference.
+85 mV peak. XIN is coupled by a 0.38 pF cap_cmim to a base node biased
+through 4.5 Mohm of rhigh, which drives sixteen npn followers in parallel. Their
+emitters drive a 3.75 pF hold capacitor and a 0.5 uA sink, so they ride near the
+positive crests. A replica with the same coupling capacitor, bias resistor,
+followers, hold capacitor and sink carries no signal and gives the reference.
 
 Above its replica the hold node rises by UT ln(I0(A/UT)), which at 85 mV
 falls from 52.7 mV at -40 C to 41.5 mV at 105 C. The offset is therefore
@@ -18,13 +18,13 @@ and partly the PTAT bias current in rhigh. A Vbe multiplier (XQM with R1 and
 R2) sets the Vbe part as R2/R1 times Vbe, which does not depend on the rhigh
 corner. R3 carries the 1 uA stack current and adds the PTAT part. The replica
 base is biased from the top of R3 and the detector base from the bottom of R2,
-about 35 mV lower. At tt the Vbe part is 26 mV and the PTAT part 9 mV.
+about 31 mV lower. At tt the Vbe part is 23 mV and the PTAT part 8 mV.
 
 The comparator is an sg13_hv PMOS pair with a mirror load and a common-source
 second stage. The hold node reaches it through a 1 Mohm, 0.49 pF filter that
 removes the 4 mV carrier ripple. Hysteresis comes from a small extra sink on
-the hold node, switched on while AMPHI is low. Its 17 nA lowers the hold node
-by about 0.9 mV. The output is gated
+the hold node, switched on while AMPHI is low. Its 9 nA lowers the hold node
+by about 0.5 mV. The output is gated
 by the enable timer and driven onto VDDD by an sg13_hv inverter.
 
 Every current is mirrored from IDET, which takes 10 uA at tt into a 20-finger
@@ -74,8 +74,8 @@ sources.
 ================================== ========= ========= =========
 Figure                             slow      tt        fast
 ================================== ========= ========= =========
-Trip, rising                       86.3 mV   88.0 mV   87.2 mV
-Release, falling                   79.7 mV   82.0 mV   81.6 mV
+Trip, rising                       n/r       87.8 mV   n/r
+Release, falling                   n/r       82.5 mV   n/r
 Power, VDDA and VDDD               11.2 uW   15.9 uW   21.8 uW
 Hold time constant, 100 to 80 mV   0.30 us   0.25 us   0.25 us
 Trip delay, 60 to 100 mV step      1.7 us    1.3 us    0.9 us
@@ -88,10 +88,11 @@ Base over XIN at 24 MHz            0.855     0.844     0.831
 ================================== ========= ========= =========
 
 The trip and release rows come from the trip bench on the schematic
-(``signoff sim signoff/xtal.toml trip --corner CORNER --samples 0``) with the
-eight followers a side described below. The other rows were measured on the
-earlier cut with one follower a side and the smaller comparator, and have not
-been run again since.
+(``signoff sim signoff/xtal.toml trip --corner tt --samples 0``) with the
+sixteen followers a side described below; n/r marks a corner not run without
+mismatch since that change. The other rows were measured on the earlier cut with
+one follower a side and the smaller comparator, and have not been run again
+since.
 
 The enable rows are taken with IDET switched on with ENA and XIN rising from
 0 to 0.8 V in 2 us, and they are the later of that case and a constant IDET.
@@ -101,12 +102,13 @@ comparator delay, mostly on the rising edge. A slower envelope shows less.
 Limits
 ------
 
-Under fixed-seed mismatch (10 samples at tt, trip bench) the trip spreads from
-84.1 to 92.4 mV and the release from 78.0 to 86.5 mV, with a sigma of about
-3 mV. Both stay inside 77 to 93 mV at tt with 1 mV to spare, which leaves
-little room at the other corners, where the nominal release sits lower. The
-offset's PTAT part follows the rhigh sheet, so a res corner that is not paired
-with its usual temperature moves the trip by about 2.5 mV.
+Under fixed-seed mismatch (trip bench, 10 samples a corner, schematic) the trip
+spreads from 83.8 to 94.3 mV at tt, 82.9 to 91.5 mV at slow and 81.8 to 94.8 mV at
+fast, with a sigma of 2.9 to 3.9 mV. The release spreads from 78.5 to 89.0 mV at tt,
+76.7 to 85.3 mV at slow and 77.1 to 90.3 mV at fast. Samples therefore leave the 77
+to 93 mV window, and both rows are on the pending list. The offset's PTAT part
+follows the rhigh sheet, so a res corner that is not paired with its usual
+temperature moves the trip by about 2.5 mV.
 
 Design notes
 ------------
@@ -151,12 +153,16 @@ Offset under mismatch
     94.3 mV with a sigma of 6.1 mV, so three samples left the 77 to 93 mV
     window. The kit draws a 10 % area mismatch for every npn13G2 whatever its
     Nx, which alone gives about 3.7 mV between two single followers, and the
-    comparator's 4 um2 mirror load added a few millivolts more. Each side now
-    has eight followers in parallel, and the sinks, the input pair and the
-    mirror load have 16 times their former gate area at the same W/L. The sigma
-    fell to 3.0 mV. The larger comparator moved the trip up by 6 mV and widened
-    the ramp hysteresis to 6 mV, so R2 and R3 were shortened by 11 % to centre
-    the trip at 88 mV. With npn mismatch left out the sigma is still 2.9 mV,
-    and with MOS mismatch left out 2.5 mV, so what remains is spread over
-    several devices.
-
+    comparator's 4 um2 mirror load added a few millivolts more. In a first
+    attempt each side got eight followers in parallel, and the sinks, the input
+    pair and the mirror load got 16 times their gate area at the same W/L. The
+    sigma fell to 3.0 mV at tt, and R2 and R3 were shortened to bring the trip
+    back to 88 mV. A second attempt doubled the followers to sixteen and the
+    width of R1 to R3 and halved the hysteresis sink. The sigma stayed near
+    3.2 mV at tt. Runs with the mismatch of one group of devices alone gave
+    1.7 mV for the npn devices, 2.5 mV for the comparator, 0.6 mV for the sinks
+    and under 0.5 mV for the bias mirrors, resistors and capacitors (10 samples
+    each, so each figure is uncertain by about a quarter). The comparator's pair
+    and load run apart gave only 1.0 and 0.8 mV, which does not add up to its
+    group figure, so the next step is a larger sample count before more area is
+    spent.
