@@ -5,6 +5,8 @@ a list of amplitudes. At each step, once the bias has settled, Zc1 is the fundam
 of V(XIN) - V(XOUT) over the fundamental of the current ("Non-linear effects").
 """
 
+import sys
+
 import numpy as np
 
 from . import circuit, harmonic, spice
@@ -30,7 +32,8 @@ def drive(currents, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
     return points, windows
 
 
-def deck(code, trim, currents, output="zc1.txt", settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
+def deck(code, trim, currents, output="zc1.txt", settle=SETTLE_CYCLES, measure=MEASURE_CYCLES,
+         steps=STEPS_PER_CYCLE):
     points, windows = drive(currents, settle, measure)
     stop = windows[-1][1]
     table = ", ".join("%.12g, %.6g" % point for point in points)
@@ -38,17 +41,15 @@ def deck(code, trim, currents, output="zc1.txt", settle=SETTLE_CYCLES, measure=M
     body = circuit.oscillator(code, trim) + """
 * motional arm replaced by the test current, into XIN and out of XOUT
 Bdrive xout xin I = pwl(time, %s) * sin(%.12g * time)
-* tighter absolute tolerances: at the default ones trap stopped on the npn in a
-* fast-corner mismatch sample
-.options method=trap abstol=1e-13 vntol=1e-7
+.options method=trap
 .control
 save v(xin) v(xout)
 tran %.4g %.6g 0 %.4g
 %s
 wrdata %s v(xin) v(xout)
 .endc
-""" % (table, omega, 1.0 / circuit.FREQUENCY / STEPS_PER_CYCLE, stop,
-       1.0 / circuit.FREQUENCY / STEPS_PER_CYCLE, spice.WRDATA, output)
+""" % (table, omega, 1.0 / circuit.FREQUENCY / steps, stop,
+       1.0 / circuit.FREQUENCY / steps, spice.WRDATA, output)
     return body, windows
 
 
@@ -66,10 +67,22 @@ def analyse(data, currents, windows):
     return np.array(rows)
 
 
-def measure(code, trim, currents, name="zc1"):
+def measure(code, trim, currents, name="zc1", run=None):
+    """Rows of one code's table; a run that stops is repeated once at half the step.
+
+    Trap stops on the npn ("timestep too small") in about one table in a hundred
+    at 32 steps a cycle. A second failure is raised.
+    """
+    run = run or spice.run
     label = "%s_b%d_t%d" % (name, code, trim)
     body, windows = deck(code, trim, currents, label + ".txt")
-    spice.run(label, body)
+    try:
+        run(label, body)
+    except spice.SimulationError as error:
+        print("%s failed (%s), repeating at %d steps a cycle"
+              % (label, error, 2 * STEPS_PER_CYCLE), file=sys.stderr, flush=True)
+        body, windows = deck(code, trim, currents, label + ".txt", steps=2 * STEPS_PER_CYCLE)
+        run(label + "_fine", body)
     _, _, folder = spice.environment()
     data = spice.read_table(folder / (label + ".txt"))
     return analyse(data, currents, windows)

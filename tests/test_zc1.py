@@ -1,0 +1,48 @@
+"""Repeat of a stopped Zc1 run."""
+
+import numpy as np
+import pytest
+
+from model import spice, zc1
+
+
+def fake_table(currents, steps):
+    """A table for a flat 100 ohm -Re{Zc1} and 1 kohm reactance."""
+    _, windows = zc1.drive(currents)
+    time = np.arange(0, windows[-1][1], 1 / zc1.circuit.FREQUENCY / steps)
+    current = np.interp(time, *zip(*zc1.drive(currents)[0]))
+    omega = 2 * np.pi * zc1.circuit.FREQUENCY
+    # V(XIN) - V(XOUT) = Zc1 * I with Zc1 = -100 - 1000j, I = current * sin(omega t)
+    difference = current * (-100 * np.sin(omega * time) - 1000 * np.cos(omega * time))
+    return {"time": time, "v(xin)": difference, "v(xout)": 0 * time}
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "environment", lambda: (None, None, tmp_path))
+    monkeypatch.setattr(spice, "read_table", lambda path: fake_table((20e-6, 40e-6), 64))
+
+
+def test_a_stopped_run_is_repeated_at_half_the_step(bench):
+    calls = []
+
+    def run(label, body):
+        calls.append((label, body))
+        if len(calls) == 1:
+            raise spice.SimulationError("timestep too small")
+
+    rows = zc1.measure(3, 5, (20e-6, 40e-6), run=run)
+    assert [label for label, _ in calls] == ["zc1_b3_t5", "zc1_b3_t5_fine"]
+    coarse = "%.4g" % (1 / zc1.circuit.FREQUENCY / zc1.STEPS_PER_CYCLE)
+    fine = "%.4g" % (1 / zc1.circuit.FREQUENCY / (2 * zc1.STEPS_PER_CYCLE))
+    assert coarse in calls[0][1] and fine in calls[1][1]
+    assert rows[:, 1] == pytest.approx([100, 100], rel=0.02)
+    assert rows[:, 2] == pytest.approx([1000, 1000], rel=0.02)
+
+
+def test_a_second_stop_fails(bench):
+    def run(label, body):
+        raise spice.SimulationError("timestep too small")
+
+    with pytest.raises(spice.SimulationError):
+        zc1.measure(3, 5, (20e-6, 40e-6), run=run)
