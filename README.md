@@ -45,7 +45,39 @@ modelled in model/search.py, which the search, power and main benches run.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet). Unless the row
+says otherwise it comes from the full `signoff run signoff/xtal.toml` of the CI run of
+2026-12-25 on a clean clone, at the tt, slow and fast corners. That run missed the
+pulling rows in one mismatch sample at fast, whose Zc1 run stopped on the npn. The
+pulling figures are therefore from one-bench runs, `signoff sim signoff/xtal.toml
+pulling --corner fast` with its 10 mismatch samples after the fix, and the same
+bench at tt and slow without mismatch (`--samples 0`). The detector rows are from `signoff sim
+signoff/xtal.toml trip --corner tt,slow,fast`.
+
+| Row | Limit | Worst figure (corner) | Status |
+|---|---|---|---|
+| -Re{Zc} at full bias, trim code 0 | ≥ 300 ohm | 406 ohm (fast) | met |
+| -Re{Zc} at full bias, trim code 63 | ≥ 300 ohm | 371 ohm (slow) | met |
+| Zc locus against the C1, C2, C3 semicircle | ≤ 10 % | 3.9 % (fast) | met |
+| Steady base amplitude after the search | 70 to 150 mV | 89.0 to 95.4 mV | met |
+| Collector peak through enable, disable, re-enable and full-bias drive | ≤ 1.5 V | 1.37 V (slow) | met |
+| Pulling at code 63 and code 0 against mid code | ≤ -50 and ≥ +50 ppm | -57.5 ppm (fast) and +88.0 ppm (fast) | met in one-bench runs |
+| Largest and smallest pulling step | ≤ 4 ppm, ≥ 0 | 3.69 ppm (slow) and 1.55 ppm (slow) | met in one-bench runs |
+| CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV | 45 to 55 % | 49.0 % (fast, 70 mV) | met |
+| Enable to 70 mV from a 1 uV seed (model on transistor Zc1) | ≤ 2 ms (stretch 1 ms) | 0.65 ms (slow) | met |
+| Power at mid code after the search | ≤ 0.6 mW | 0.187 mW (tt) | met |
+| Closed-loop margin one code above / below the search result | ≥ 0 ohm | +13.5 ohm (slow) / +3.96 ohm (tt) | met |
+| CLKOUT edges per crystal period in the whole-circuit run | 1 | 1 | met |
+| Bias loop phase margin | ≥ 45 deg | 91.1 deg (fast) | met |
+| Enable to settled self-biased nodes | ≤ 100 us | 27.6 us (slow) | met |
+| AMPHI through enable, arm open | ≤ 0.5 V | 2.3 uV (slow) | met |
+| Off MSB switch drain on XOUT through enable | ≤ 1.32 V | 1.04 V (fast) | met |
+| Lowest amplitude between first trip and done | ≥ 70 mV | 79.6 mV (slow) | met |
+| Detector trip and release, 10 mismatch samples a corner | 77 to 93 mV | trip up to 94.8 mV (fast), release down to 76.7 mV (slow) | missed, pending |
+| Model steady amplitude against transistors | ≤ 15 % |  | not built, pending |
+
+signoff/pending lists every row and part not yet met or built. The search RTL, the
+layout and the model bench are not built yet.
 
 ## Use
 
