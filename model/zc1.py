@@ -70,8 +70,8 @@ def analyse(data, currents, windows):
 def measure(code, trim, currents, name="zc1", run=None):
     """Rows of one code's table; a run that stops is repeated once at half the step.
 
-    Trap stops on the npn ("timestep too small") in about one table in a hundred
-    at 32 steps a cycle. A second failure is raised.
+    Trap stopped on the npn ("timestep too small") in one table of a full sign-off
+    run at 32 steps a cycle. A second failure is raised.
     """
     run = run or spice.run
     label = "%s_b%d_t%d" % (name, code, trim)
