@@ -42,12 +42,12 @@ Bkick arm_kick xout V = 2 * sin(150796447.372 * time) * ((time > 3u) && (time < 
 * collector peak read 30 mV low
 .options method=trap
 .control
-save v(xout) v(xin) i(vsense) v(xosc.xbank2.plate5)
+save v(xout) v(xin) i(vsense) v(xosc.xcore.xbank2.plate5)
 tran 0.5n 40u 0 0.5n
 meas tran collector_max_v max v(xout) from=0 to=40u
 meas tran arm_peak_ma max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=12u to=15u
 * drain of the off MSB switch on XOUT, which the enable step lifts
-meas tran plate_max_v max v(xosc.xbank2.plate5) from=0 to=40u
+meas tran plate_max_v max v(xosc.xcore.xbank2.plate5) from=0 to=40u
 .endc
 .end

@@ -1,5 +1,5 @@
 * Pierce core
-.subckt xtal_core XIN XOUT IOUT ICLAMP ENA ENAB VSS
+.subckt xtal_core XIN XOUT IOUT ICLAMP ENA ENAB T0 T1 T2 T3 T4 T5 EN VDDD VSS
 
 * gain device
 XQ1 XOUT XIN VSS VSS npn13G2 Nx=1 $ smallest device keeps Cbc, and so C3, low
@@ -33,4 +33,8 @@ XIP1 PRE DLY ENA ENA sg13_hv_pmos w=1u l=0.45u
 XIN1 PRE DLY VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XPH XOUT PRE VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XPP MID PRE XIN VSS sg13_hv_nmos w=2u l=0.45u
+
+* trim banks, C1 on XIN and C2 on XOUT
+XBANK1 XIN T0 T1 T2 T3 T4 T5 EN VDDD VSS xtal_bank
+XBANK2 XOUT T0 T1 T2 T3 T4 T5 EN VDDD VSS xtal_bank
 .ends xtal_core

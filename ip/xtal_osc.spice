@@ -5,11 +5,7 @@
 XDAC IBIAS EN B0 B1 B2 B3 B4 IOUT ICLAMP IDET ENA ENAB VDDA VDDD VSS xtal_dac
 
 * Core
-XCORE XIN XOUT IOUT ICLAMP ENA ENAB VSS xtal_core
-
-* Trim banks
-XBANK1 XIN T0 T1 T2 T3 T4 T5 EN VDDD VSS xtal_bank
-XBANK2 XOUT T0 T1 T2 T3 T4 T5 EN VDDD VSS xtal_bank
+XCORE XIN XOUT IOUT ICLAMP ENA ENAB T0 T1 T2 T3 T4 T5 EN VDDD VSS xtal_core
 
 * Amplitude detector
 XDET XIN IDET ENA AMPHI VDDA VDDD VSS xtal_detector
