@@ -12,7 +12,7 @@ TRIMS = (0, 63)
 def deviation(trim):
     """Largest radial distance of the measured locus from its circle, in percent."""
     points = [(0, trim)] + [(code, trim) for code in range(1, 32)]
-    rows = network.measure(points, "locus_t%d" % trim)
+    rows = network.measure(points, "locus_t%d" % trim, start=False)
     zero = rows[0]
     omega = 2 * np.pi * circuit.FREQUENCY
     measured = [row["zc"] for row in rows[1:]]

@@ -10,10 +10,29 @@ import numpy as np
 from . import circuit, spice
 
 
-def deck(points):
+_START_POINTS = {}
+
+
+def start_point(point, name):
+    """Operating point of one (code, trim) point as .nodeset lines, once a bias code.
+
+    Started from the solver's own guess, each operating point of the whole oscillator
+    falls back to gmin stepping and takes about 1.5 s. From these voltages the next
+    ones converge in a few Newton steps to the same answer. The trim code moves no DC
+    node but the switch gates and plates, so one run serves every trim code.
+    """
+    code = point[0]
+    if code not in _START_POINTS:
+        body = circuit.oscillator(*point) + "\n.control\nop\nprint all\n.endc"
+        text = spice.run(name + "_op", body)
+        _START_POINTS[code] = spice.nodesets(spice.node_voltages(text))
+    return _START_POINTS[code]
+
+
+def deck(points, start=""):
     """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
     vddd = spice.corner_param("vddd")
-    control = [".control", "save v(xin) v(xout)"]
+    control = [start, ".control", "save v(xin) v(xout)"]
     for index, (code, trim) in enumerate(points):
         control.append(circuit.alter(code, trim, vddd))
         for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):
@@ -65,9 +84,35 @@ def pi_network(matrix, omega):
             "g1": y1.real, "g2": y2.real, "g3": y3.real, "gm": gm.real, "zc": zc}
 
 
-def measure(points, name="network"):
+def matrices(points, name="network", start=True):
+    """Impedance matrix of each (code, trim) point.
+
+    With start, the points share the first point's bias code. Points at other bias
+    codes must go without it, because a start point far from the answer made every
+    operating point several times slower.
+    """
+    if start and len({point[0] for point in points}) > 1:
+        raise ValueError("a start point serves one bias code")
+    text = spice.run(name, deck(points, start_point(points[0], name) if start else ""))
+    return impedance_matrices(spice.measures(text), len(points))
+
+
+def measure(points, name="network", start=True):
     """Pi network of each (code, trim) point."""
-    text = spice.run(name, deck(points))
-    values = spice.measures(text)
     omega = 2 * np.pi * circuit.FREQUENCY
-    return [pi_network(matrix, omega) for matrix in impedance_matrices(values, len(points))]
+    return [pi_network(matrix, omega) for matrix in matrices(points, name, start)]
+
+
+def superpose(zero, bits, code):
+    """Impedance matrix of a trim code from code 0 and the single-bit codes.
+
+    Each bank is a one-port at its node whose bits are parallel branches, each set
+    by its own switch, so the network's admittance is that of code 0 plus the change
+    of every bit that is on.
+    """
+    base = np.linalg.inv(zero)
+    admittance = base.copy()
+    for index, matrix in enumerate(bits):
+        if (code >> index) & 1:
+            admittance += np.linalg.inv(matrix) - base
+    return np.linalg.inv(admittance)

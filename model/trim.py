@@ -1,5 +1,7 @@
 """Production trim at the bench's corner: the code that gives 24 MHz."""
 
+import sys
+
 import numpy as np
 
 from . import circuit, network, pierce, pulling
@@ -9,11 +11,32 @@ CODES = range(64)
 WIDTH = 6
 
 
+# codes run directly to check the bit superposition, the MSB transition and the top
+CHECK_CODES = (31, 63)
+CHECK_PPM = 0.05
+
+
 def pulling_table(bias_code=BIAS_CODE, name="trim"):
-    """Networks and pulling of every trim code at one bias code."""
-    rows = network.measure([(bias_code, trim) for trim in CODES], name)
+    """Networks and pulling of every trim code at one bias code.
+
+    Code 0 and the six single-bit codes are run, every other code is composed from
+    their admittances, and the check codes are run as well and must agree.
+    """
+    singles = [0] + [1 << bit for bit in range(WIDTH)]
+    measured = network.matrices([(bias_code, trim) for trim in singles + list(CHECK_CODES)],
+                                name)
+    zero, bits, checks = measured[0], measured[1:WIDTH + 1], measured[WIDTH + 1:]
     omega = 2 * np.pi * circuit.FREQUENCY
-    return rows, pulling.offsets(rows, omega)
+    rows = [network.pi_network(network.superpose(zero, bits, trim), omega) for trim in CODES]
+    pull = pulling.offsets(rows, omega)
+    direct = pulling.offsets([network.pi_network(matrix, omega) for matrix in checks], omega)
+    for trim, value in zip(CHECK_CODES, direct):
+        error = 1e6 * (pull[trim] - value)
+        print("code %d: superposed pulling within %.4f ppm of the direct run" % (trim, error),
+              file=sys.stderr)
+        if abs(error) > CHECK_PPM:
+            raise SystemExit("code %d: superposed pulling off by %.3f ppm" % (trim, error))
+    return rows, pull
 
 
 def successive_approximation(frequency, target_hz, width=WIDTH):

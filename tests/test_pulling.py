@@ -67,3 +67,39 @@ def test_trim_ends_of_the_range():
     frequency, _ = falling()
     assert trim.successive_approximation(frequency, 24.1e6) == 0
     assert trim.successive_approximation(frequency, 23.9e6) == 63
+
+
+def pi_matrix(c1, c2, c3, gm, omega=OMEGA, loss=1e-6):
+    """Impedance matrix of a pi network with a transconductance, XIN first."""
+    y1, y2, y3 = (loss + 1j * omega * c for c in (c1, c2, c3))
+    admittance = np.array([[y1 + y3, -y3], [gm - y3, y2 + y3]])
+    return np.linalg.inv(admittance)
+
+
+def bank_code(code, step=0.095e-12, base=5.1e-12):
+    return base + step * code * (1 + 0.01 * (code & 1))
+
+
+def test_superposition_rebuilds_every_code():
+    from model import network
+    zero = pi_matrix(bank_code(0), bank_code(0), 3.25e-12, 3e-3)
+    bits = [pi_matrix(bank_code(1 << b), bank_code(1 << b), 3.25e-12, 3e-3) for b in range(6)]
+    for code in (3, 45, 63):
+        loads = bank_code(0) + sum(bank_code(1 << b) - bank_code(0)
+                                   for b in range(6) if (code >> b) & 1)
+        exact = pi_matrix(loads, loads, 3.25e-12, 3e-3)
+        composed = network.superpose(zero, bits, code)
+        assert np.allclose(composed, exact, rtol=1e-9)
+        row = network.pi_network(composed, OMEGA)
+        assert row["c1"] == pytest.approx(loads, rel=1e-9)
+        assert row["c3"] == pytest.approx(3.25e-12, rel=1e-9)
+        assert row["gm"] == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_superposition_of_swapped_bits_differs():
+    from model import network
+    zero = pi_matrix(bank_code(0), bank_code(0), 3.25e-12, 3e-3)
+    bits = [pi_matrix(bank_code(1 << b), bank_code(1 << b), 3.25e-12, 3e-3) for b in range(6)]
+    right = network.pi_network(network.superpose(zero, bits, 1), OMEGA)["c1"]
+    wrong = network.pi_network(network.superpose(zero, bits[::-1], 1), OMEGA)["c1"]
+    assert wrong - right == pytest.approx(bank_code(32) - bank_code(1), rel=1e-6)
