@@ -8,8 +8,8 @@ Vddd vddd 0 {vddd}
 Iref ibias 0 {ibias}
 Rref ibias 0 10meg
 
-* enable from rest at 1 us, disable at 15 us with the crystal ringing, enable again at 25 us
-Ven en_src 0 PWL(0 0 1u 0 1.002u {vddd} 15u {vddd} 15.002u 0 25u 0 25.002u {vddd})
+* enable from rest at 1 us, disable at 15 us with the crystal ringing, enable again at 20 us
+Ven en_src 0 PWL(0 0 1u 0 1.002u {vddd} 15u {vddd} 15.002u 0 20u 0 20.002u {vddd})
 Ren en_src en 1k
 Vhi hi_src 0 {vddd}
 Vlo lo_src 0 0
@@ -42,12 +42,57 @@ Bkick arm_kick xout V = 2 * sin(150796447.372 * time) * ((time > 3u) && (time < 
 * collector peak read 30 mV low
 .options method=trap
 .control
-save v(xout) v(xin) i(vsense) v(xosc.xcore.xbank2.plate5)
-tran 0.5n 40u 0 0.5n
-meas tran collector_max_v max v(xout) from=0 to=40u
+save v(xout) v(xin) i(vsense) v(xosc.xcore.xbank1.plate0) v(xosc.xcore.xbank1.plate1) v(xosc.xcore.xbank1.plate2) v(xosc.xcore.xbank1.plate3) v(xosc.xcore.xbank1.plate4) v(xosc.xcore.xbank1.plate5) v(xosc.xcore.xbank2.plate0) v(xosc.xcore.xbank2.plate1) v(xosc.xcore.xbank2.plate2) v(xosc.xcore.xbank2.plate3) v(xosc.xcore.xbank2.plate4) v(xosc.xcore.xbank2.plate5)
+tran 0.5n 32u 0 0.5n
+meas tran collector_max_v max v(xout) from=0 to=32u
 meas tran arm_peak_ma max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=12u to=15u
-* drain of the off MSB switch on XOUT, which the enable step lifts
-meas tran plate_max_v max v(xosc.xcore.xbank2.plate5) from=0 to=40u
+* highest off-bit switch drain of both banks, which the enable step and the drive lift
+let plate_max = vecmax(v(xosc.xcore.xbank1.plate0))
+let next = vecmax(v(xosc.xcore.xbank1.plate1))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank1.plate2))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank1.plate3))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank1.plate4))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank1.plate5))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate0))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate1))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate2))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate3))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate4))
+if next > plate_max
+  let plate_max = next
+end
+let next = vecmax(v(xosc.xcore.xbank2.plate5))
+if next > plate_max
+  let plate_max = next
+end
+echo "plate_max_v = $&plate_max"
 .endc
 .end

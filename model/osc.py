@@ -12,7 +12,7 @@ from . import circuit, harmonic, pierce, spice
 KICK_CYCLES = 40
 SETTLE_CYCLES = 50
 MEASURE_CYCLES = 200
-STEPS_PER_CYCLE = 160
+STEPS_PER_CYCLE = 80
 
 
 def deck(code, trim, arm_current, rm, measure_cycles=MEASURE_CYCLES, output="osc.txt"):
@@ -24,10 +24,10 @@ def deck(code, trim, arm_current, rm, measure_cycles=MEASURE_CYCLES, output="osc
     body += """
 .options method=trap
 .control
-save i(vsense) v(clkout) v(xin) i(vdda) i(vddd)
+save i(vsense) v(clkout) v(xin) v(amphi) i(vdda) i(vddd)
 tran %.4g %.6g 0 %.4g
 %s
-wrdata %s i(vsense) v(clkout) v(xin) i(vdda) i(vddd)
+wrdata %s i(vsense) v(clkout) v(xin) v(amphi) i(vdda) i(vddd)
 .endc
 """ % (period / STEPS_PER_CYCLE, stop, period / STEPS_PER_CYCLE, spice.WRDATA, output)
     window = ((KICK_CYCLES + SETTLE_CYCLES) * period, stop)
@@ -58,6 +58,36 @@ def clock_ratio(data, window, vddd):
     edges = harmonic.rising_edges(time, data["v(clkout)"], vddd / 2)
     counted = np.sum((edges >= crossings[0]) & (edges < crossings[-1]))
     return counted / (len(crossings) - 1)
+
+
+DETECTOR_CYCLES = 20
+
+
+def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
+    """Base amplitude, AMPHI and the state the detector's levels ask for, at the window's end.
+
+    AMPHI must sit on one side of VDDD/2 for the last cycles. The expected state is
+    high above the trip, low below the release and None inside the hysteresis band.
+    """
+    time = data["time"]
+    start = window[1] - cycles / circuit.FREQUENCY
+    amplitude = abs(harmonic.phasor(time, data["v(xin)"], circuit.FREQUENCY, start, window[1]))
+    keep = (time >= start) & (time <= window[1])
+    high = data["v(amphi)"][keep] > vddd / 2
+    if not keep.any():
+        raise spice.SimulationError("no AMPHI samples at the window's end")
+    if high.any() and not high.all():
+        raise spice.SimulationError("AMPHI toggles in the last %d cycles" % cycles)
+    trip, release = levels
+    expected = True if amplitude >= trip else False if amplitude <= release else None
+    return amplitude, bool(high.all()), expected
+
+
+def agreement(states):
+    """1 when AMPHI follows the amplitude in every run and both states were asked for."""
+    definite = [(high, expected) for _, high, expected in states if expected is not None]
+    asked = {expected for _, expected in definite}
+    return int(asked == {True, False} and all(high == expected for high, expected in definite))
 
 
 def power(data, window, vdd, vddd):

@@ -4,6 +4,11 @@ import sys
 
 from . import detector, osc, sequence, spice
 
+# The growing code is preloaded above the trip and the decaying one below the
+# release, so each run also asks a definite state of AMPHI. Both moves lower the
+# margin that the run reads.
+PRELOAD = {1: 1.04, -1: 0.96}
+
 
 def worst_ratio(ratios):
     """The clock ratio furthest from one edge a period."""
@@ -19,21 +24,26 @@ def main():
     if not 1 <= result <= 30:
         raise RuntimeError("search result %d leaves no code on both sides" % result)
 
-    figures, ratios = {}, []
-    for code, sign, figure in ((result + 1, 1, "grow_margin_ohm"),
-                               (result - 1, -1, "decay_margin_ohm")):
-        current = tables.current_for(code, levels[0])
+    figures, ratios, states = {}, [], []
+    for code, sign, figure, level in ((result + 1, 1, "grow_margin_ohm", levels[0]),
+                                      (result - 1, -1, "decay_margin_ohm", levels[1])):
+        current = tables.current_for(code, PRELOAD[sign] * level)
         data, window = osc.simulate(code, trim, current, rm, "osc")
         rneg = osc.closed_loop(data, window, rm)
         ratio = osc.clock_ratio(data, window, vddd)
-        print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period"
-              % (code, rneg, ratio), file=sys.stderr)
+        state = osc.detector_state(data, window, vddd, levels)
+        print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period, "
+              "base %.1f mV, AMPHI %s, expected %s" % (
+                  code, rneg, ratio, 1e3 * state[0], "high" if state[1] else "low",
+                  {True: "high", False: "low", None: "either"}[state[2]]), file=sys.stderr)
         figures[figure] = sign * (rneg - rm)
         ratios.append(ratio)
+        states.append(state)
 
     for name, value in figures.items():
         print("%s = %.4g" % (name, value))
     print("clock_edges_per_period = %.6g" % worst_ratio(ratios))
+    print("amphi_agrees = %d" % osc.agreement(states))
 
 
 if __name__ == "__main__":

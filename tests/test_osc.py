@@ -1,0 +1,49 @@
+import numpy as np
+import pytest
+
+from model import osc, spice
+from model.circuit import FREQUENCY
+
+LEVELS = (0.0878, 0.0825)
+WINDOW = (0.0, 60 / FREQUENCY)
+
+
+def run(amplitude, amphi):
+    time = np.linspace(*WINDOW, 60 * 80 + 1)
+    return {"time": time,
+            "v(xin)": 0.8 + amplitude * np.sin(2 * np.pi * FREQUENCY * time),
+            "v(amphi)": amphi(time)}
+
+
+def test_state_above_the_trip_and_below_the_release():
+    amplitude, high, expected = osc.detector_state(
+        run(0.095, lambda t: np.full_like(t, 1.2)), WINDOW, 1.2, LEVELS)
+    assert amplitude == pytest.approx(0.095, rel=1e-3)
+    assert (high, expected) == (True, True)
+    amplitude, high, expected = osc.detector_state(
+        run(0.070, lambda t: np.zeros_like(t)), WINDOW, 1.2, LEVELS)
+    assert amplitude == pytest.approx(0.070, rel=1e-3)
+    assert (high, expected) == (False, False)
+
+
+def test_state_inside_the_band_asks_nothing():
+    _, _, expected = osc.detector_state(run(0.085, lambda t: np.zeros_like(t)), WINDOW, 1.2, LEVELS)
+    assert expected is None
+
+
+def test_toggling_or_missing_amphi_fails():
+    with pytest.raises(spice.SimulationError):
+        osc.detector_state(run(0.095, lambda t: 1.2 * (t > WINDOW[1] - 5 / FREQUENCY)),
+                           WINDOW, 1.2, LEVELS)
+    data = run(0.095, lambda t: np.zeros_like(t))
+    del data["v(amphi)"]
+    with pytest.raises(KeyError):
+        osc.detector_state(data, WINDOW, 1.2, LEVELS)
+
+
+def test_agreement_needs_both_states_in_both_orders():
+    assert osc.agreement([(0.09, True, True), (0.08, False, False)]) == 1
+    assert osc.agreement([(0.08, False, False), (0.09, True, True)]) == 1
+    assert osc.agreement([(0.09, False, True), (0.08, False, False)]) == 0
+    assert osc.agreement([(0.09, True, True), (0.08, True, False)]) == 0
+    assert osc.agreement([(0.09, True, True), (0.085, False, None)]) == 0
