@@ -4,8 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/xtal.toml
 CORNER ?= tt
 BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/gds/xtal_core.gds
 
-.PHONY: setup test unit signoff main pending rm20 $(BENCHES)
+.PHONY: setup test unit signoff main pending rm20 layout plot $(BENCHES)
 
 setup: .venv/.ready
 
@@ -16,13 +19,29 @@ setup: .venv/.ready
 	touch $@
 
 # Run every test, then the whole sign-off
-test: setup pending unit signoff
+test: setup pending unit layout signoff
 
 unit: setup
 	$(PYTHON) -m pytest -v tests
 
+# Run each configuration, the drawn core's too, and fail if any fails
 signoff: setup
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# Draw the core with Magic, then add the rhigh layers that Magic leaves out
+layout:
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/xtal_core.tcl < /dev/null
+	test -f $(CORE_GDS)
+	$(PYTHON_EXE) layout/rhigh_layers.py $(CORE_GDS)
+
+# Draw the core's picture for the documents
+plot: layout
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/xtal_core.png
 
 pending:
 	@echo "signoff/pending:"

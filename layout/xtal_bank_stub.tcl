@@ -1,7 +1,6 @@
 # Trim bank footprint stand-in
 
 proc draw_xtal_bank {} {
-    global xtal_bank_layout
     load xtal_bank
     set width 120.0
     set height 180.0
@@ -15,23 +14,24 @@ proc draw_xtal_bank {} {
 
     # Place the node on the east edge
     set y [expr {$height / 2}]
-    box [expr {$width - 2}]um [expr {$y - 1}]um ${width}um [expr {$y + 1}]um
-    paint metal3
-    box [expr {$width - 1}]um ${y}um [expr {$width - 1}]um ${y}um
-    label NODE c metal3
+    box [expr {$width - 2}]um [expr {$y - 1.8}]um ${width}um [expr {$y + 1.8}]um
+    paint metal6
+    label NODE c metal6
     port make
-    dict set ports NODE [list $width $y metal3]
+    dict set ports NODE [dict create layer m6 box [list [expr {$width - 2}] [expr {$y - 1.8}] $width [expr {$y + 1.8}]] side east]
 
     # Place the control pins on the south edge
     set x 10.0
     foreach name {T0 T1 T2 T3 T4 T5 EN VDDD VSS} {
-        box [expr {$x - 0.5}]um 0um [expr {$x + 0.5}]um 2um
-        paint metal2
-        box ${x}um 1um ${x}um 1um
-        label $name c metal2
+        set layer [expr {$name in {VDDD VSS} ? "m3" : "m2"}]
+        box [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.6um
+        paint $layer
+        label $name c $layer
         port make
-        dict set ports $name [list $x 0.0 metal2]
+        dict set ports $name [dict create layer $layer box [list [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.6] side south]
         set x [expr {$x + 12.0}]
     }
-    set xtal_bank_layout [dict create width $width height $height ports $ports]
+    dict set ports bbox [list 0 0 $width $height]
+    set ::xtal_bank_ports $ports
+    return $ports
 }

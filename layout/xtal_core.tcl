@@ -172,24 +172,33 @@ proc tie {x1 y1 x2 y2} {
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-draw_xtal_bank
+set bank_ports [draw_xtal_bank]
 load xtal_core
 
-set bank_width [dict get $xtal_bank_layout width]
-set bank_height [dict get $xtal_bank_layout height]
-set bank_ports [dict get $xtal_bank_layout ports]
+# Read the bank's outline and the centre of each of its pins
+lassign [dict get $bank_ports bbox] - - bank_width bank_height
+proc bank_pin {name} {
+    global bank_ports
+    set port [dict get $bank_ports $name]
+    lassign [dict get $port box] x1 y1 x2 y2
+    set layer [string map {m metal} [dict get $port layer]]
+    return [list [expr {($x1 + $x2) / 2.0}] $y1 $layer [expr {($y1 + $y2) / 2.0}]]
+}
 set column 60.0
 
 # Place the banks, the XOUT one mirrored about the axis
 place XBANK1 xtal_bank [expr {-$column - $bank_width}] 0
 place XBANK2 xtal_bank [expr {$column + $bank_width}] 0 h
 
-# Reach each bank node from its own side
-lassign [dict get $bank_ports NODE] node_x node_y node_layer
-hwire $node_layer [expr {-$column}] $trunk(XIN,L) $node_y 2.0
-hwire $node_layer $column $trunk(XOUT,R) $node_y 2.0
-lappend reach(XIN,L) $node_y
-lappend reach(XOUT,R) $node_y
+# Reach each bank node from its own side on TopMetal1
+lassign [bank_pin NODE] - - node_layer node_y
+lassign [dict get [dict get $bank_ports NODE] box] - node_y1 - node_y2
+foreach {net side sign} {XIN L -1 XOUT R 1} {
+    set xt $trunk($net,$side)
+    hwire metal6 [expr {$sign * $column}] [expr {$xt - $sign * 1.4}] $node_y [expr {$node_y2 - $node_y1}]
+    set ylow [stair $xt $node_y 6 3]
+    lappend reach($net,$side) $ylow
+}
 
 # Gain transistor and feedback resistor on the axis
 set yq 246.0
@@ -311,11 +320,15 @@ for {set k 0} {$k < [llength $names]} {incr k} {
     set name [lindex $names $k]
     set ybus [expr {-4.0 - 2.0 * $k}]
     hwire metal4 [expr {-$xfar}] $xfar $ybus 0.8
-    lassign [dict get $bank_ports $name] px py player
+    lassign [bank_pin $name] px py player
     foreach xpin [list [expr {-$xfar + $px}] [expr {$xfar - $px}]] {
-        vwire metal2 $xpin [expr {$ybus + 1.6}] $py 0.6
-        via via2 $xpin [expr {$ybus + 1.6}] 0.6
-        vwire metal3 $xpin $ybus [expr {$ybus + 1.6}] 0.6
+        if {$player eq "metal2"} {
+            vwire metal2 $xpin [expr {$ybus + 1.6}] [expr {$py + 0.6}] 0.3
+            via via2 $xpin [expr {$ybus + 1.6}] 0.6
+            vwire metal3 $xpin $ybus [expr {$ybus + 1.6}] 0.6
+        } else {
+            vwire metal3 $xpin $ybus [expr {$py + 0.6}] 0.4
+        }
         via via3 $xpin $ybus 0.6
     }
     if {$name ne "VSS"} {
@@ -351,8 +364,8 @@ foreach side {L R} {
 }
 
 # Ports
-pin XIN metal3 $trunk(XIN,L) $node_y
-pin XOUT metal3 $trunk(XOUT,R) $node_y
+pin XIN metal3 $trunk(XIN,L) [lindex $reach(XIN,L) 0]
+pin XOUT metal3 $trunk(XOUT,R) [lindex $reach(XOUT,R) 0]
 pin IOUT metal3 $trunk(IOUT,R) [lindex $reach(IOUT,R) 0]
 pin ICLAMP metal3 $trunk(ICLAMP,L) 106
 pin ENA metal3 $trunk(ENA,L) [lindex $reach(ENA,L) 0]
