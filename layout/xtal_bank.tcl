@@ -41,6 +41,8 @@ proc xtal_bank::paint_rect {layer x1 y1 x2 y2} {
 }
 
 proc xtal_bank::paint_square {layer x y half} {
+    set x [expr {round($x * 100.0) / 100.0}]
+    set y [expr {round($y * 100.0) / 100.0}]
     paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -50,7 +52,7 @@ proc xtal_bank::via_stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         paint_square m$level $x $y 0.2
         paint_square m[expr {$level + 1}] $x $y 0.2
-        paint_square via$level $x $y 0.13
+        paint_square via$level $x $y 0.1
     }
 }
 
@@ -111,8 +113,8 @@ proc xtal_bank::mos {kind x0 y0 w l nf} {
     paint_rect poly $first_gate $bar_low [expr {$pad_x + 0.15}] $bar_high
     paint_rect pc [expr {$pad_x - 0.08}] [expr {$pad_y - 0.08}] \
         [expr {$pad_x + 0.08}] [expr {$pad_y + 0.08}]
-    paint_rect m1 [expr {$pad_x - 0.13}] [expr {$pad_y - 0.13}] \
-        [expr {$pad_x + 0.13}] [expr {$pad_y + 0.13}]
+    paint_rect m1 [expr {$pad_x - 0.13}] [expr {$pad_y - 0.18}] \
+        [expr {$pad_x + 0.13}] [expr {$pad_y + 0.18}]
 
     return [dict create strips $strips top $top bottom $bottom \
         pad_x $pad_x pad_y $pad_y xend [expr {$pad_x + 0.15}] \
@@ -150,7 +152,7 @@ proc xtal_bank::drain_bar {device y} {
     }
     paint_rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     for {set i 1} {$i < [llength $strips]} {incr i 2} {
-        paint_square via1 [lindex $strips $i] $y 0.13
+        paint_square via1 [lindex $strips $i] $y 0.1
     }
     return [list $x1 $x2]
 }
@@ -196,8 +198,8 @@ proc xtal_bank::inverter {x wn} {
 # Join the gate pads of an N and a P device stacked in one column by an M2 line
 proc xtal_bank::gate_column {n p} {
     set x [dict get $n pad_x]
-    paint_square via1 $x [dict get $n pad_y] 0.13
-    paint_square via1 $x [dict get $p pad_y] 0.13
+    paint_square via1 $x [dict get $n pad_y] 0.1
+    paint_square via1 $x [dict get $p pad_y] 0.1
     paint_rect m2 [expr {$x - 0.15}] [expr {[dict get $n pad_y] - 0.2}] \
         [expr {$x + 0.15}] [expr {[dict get $p pad_y] + 0.2}]
 }
@@ -253,12 +255,12 @@ proc xtal_bank::draw {} {
     set ports [dict create]
 
     # Rows of the driver strip
-    set rows [dict create ptap_y 2.0 n_y0 2.5 n_bar 4.1 ntap_y 5.4 p_y0 5.9 p_bar 7.5]
-    set ptap_y 2.0
-    set ntap_y 5.4
+    set rows [dict create ptap_y 1.95 n_y0 2.5 n_bar 4.1 ntap_y 5.35 p_y0 5.9 p_bar 7.5]
+    set ptap_y 1.95
+    set ntap_y 5.35
     set n_bar 4.1
     set p_bar 7.5
-    set enb_y 4.5
+    set enb_y 4.7
     set tbar_y 4.6
     set ready_y 6.0
     set hold_y 8.3
@@ -313,19 +315,19 @@ proc xtal_bank::draw {} {
         set out [lindex [dict get $nb strips] 1]
         hline m2 [lindex [dict get $pc strips] 1] $out $p_bar 0.2
         vline m2 $out $n_bar $p_bar 0.2
-        paint_square via2 $out $p_bar 0.13
+        paint_square via2 $out $p_bar 0.1
 
         # inverted code bit to the NAND gate
         set tbar [lindex [dict get $na strips] 1]
         hline m3 $tbar [dict get $nb pad_x] $tbar_y 0.15
-        paint_square via2 $tbar $tbar_y 0.13
-        paint_square via2 [dict get $nb pad_x] $tbar_y 0.13
+        paint_square via2 $tbar $tbar_y 0.1
+        paint_square via2 [dict get $nb pad_x] $tbar_y 0.1
 
         # ready input from the M4 line
         set ready_x [dict get $nc pad_x]
-        paint_square via2 $ready_x $ready_y 0.13
+        paint_square via2 $ready_x $ready_y 0.1
         paint_square m3 $ready_x $ready_y 0.2
-        paint_square via3 $ready_x $ready_y 0.13
+        paint_square via3 $ready_x $ready_y 0.1
 
         # code input down to the south edge
         set t_x [dict get $na pad_x]
@@ -358,11 +360,11 @@ proc xtal_bank::draw {} {
     set enb_x [lindex [dict get $enn strips] 1]
     via_stack $enb_x $enb_y 2 4
     set clear_gate [dict get $clear pad_x]
-    paint_square via1 $clear_gate [dict get $clear pad_y] 0.13
+    paint_square via1 $clear_gate [dict get $clear pad_y] 0.1
     vline m2 $clear_gate [dict get $clear pad_y] $enb_y 0.15
     via_stack $clear_gate $enb_y 2 4
     set charge_gate [dict get $charge pad_x]
-    paint_square via1 $charge_gate [dict get $charge pad_y] 0.13
+    paint_square via1 $charge_gate [dict get $charge pad_y] 0.1
     vline m2 $charge_gate $enb_y [dict get $charge pad_y] 0.15
     via_stack $charge_gate $enb_y 2 4
     hline m4 $enb_x $charge_gate $enb_y 0.2
@@ -371,13 +373,13 @@ proc xtal_bank::draw {} {
     drain_bar $clear $n_bar
     drain_bar $charge $p_bar
     set clear_out [lindex [dict get $clear strips] 1]
-    paint_square via2 $clear_out $n_bar 0.13
+    paint_square via2 $clear_out $n_bar 0.1
     vline m3 $clear_out $n_bar $hold_y 0.15
-    paint_square via3 $clear_out $hold_y 0.13
+    paint_square via3 $clear_out $hold_y 0.1
     set charge_out [lindex [dict get $charge strips] 1]
-    paint_square via2 $charge_out $p_bar 0.13
+    paint_square via2 $charge_out $p_bar 0.1
     vline m3 $charge_out $p_bar $hold_y 0.15
-    paint_square via3 $charge_out $hold_y 0.13
+    paint_square via3 $charge_out $hold_y 0.1
     set hold_gate [dict get $rdn pad_x]
     vline m2 $hold_gate [dict get $rdp pad_y] $hold_y 0.15
     via_stack $hold_gate $hold_y 2 4
@@ -386,8 +388,8 @@ proc xtal_bank::draw {} {
     # ready chain
     set readyb [lindex [dict get $rdn strips] 1]
     hline m3 $readyb [dict get $rbn pad_x] $tbar_y 0.15
-    paint_square via2 $readyb $tbar_y 0.13
-    paint_square via2 [dict get $rbn pad_x] $tbar_y 0.13
+    paint_square via2 $readyb $tbar_y 0.1
+    paint_square via2 [dict get $rbn pad_x] $tbar_y 0.1
     set ready [lindex [dict get $rbn strips] 1]
     via_stack $ready $ready_y 2 4
     hline m4 [expr {[dict get $gate_x 5] - 2.2}] $ready $ready_y 0.2
@@ -396,7 +398,7 @@ proc xtal_bank::draw {} {
     drain_bar $replica $n_bar
     lassign [drain_bar $mirror $p_bar] bias_x1 bias_x2
     set mirror_gate [dict get $mirror pad_x]
-    paint_square via1 $mirror_gate [dict get $mirror pad_y] 0.13
+    paint_square via1 $mirror_gate [dict get $mirror pad_y] 0.1
     vline m2 $mirror_gate [dict get $mirror pad_y] $p_bar 0.15
     hline m2 $bias_x2 $mirror_gate $p_bar 0.2
     set replica_out [lindex [dict get $replica strips] 1]
@@ -404,12 +406,12 @@ proc xtal_bank::draw {} {
     set replica_gate [dict get $replica pad_x]
     vline m1 $replica_gate $ptap_y [dict get $replica pad_y] 0.13
     set x_bias [lindex [dict get $mirror strips] 1]
-    paint_square via2 $x_bias $p_bar 0.13
+    paint_square via2 $x_bias $p_bar 0.1
 
     # ties and well of the strip
     tie p [expr {$x_vss - 0.3}] $x_end $ptap_y
     tie n [expr {[dict get $gate_x 5] - 4.2}] $x_end $ntap_y
-    paint_rect nwell [expr {[dict get $gate_x 5] - 4.6}] 4.95 [expr {$x_end + 0.4}] 7.0
+    paint_rect nwell [expr {[dict get $gate_x 5] - 4.6}] 4.9 [expr {$x_end + 0.4}] 7.0
 
     # Place the west columns and the array
     set x_p0 [expr {$x_bias + 1.2}]
@@ -458,7 +460,7 @@ proc xtal_bank::draw {} {
 
     # NODE leaves through the gap above dummy row 5 of the east column
     set gap_mid [expr {$y_a + 6 * $pitch_y + $channel / 2.0}]
-    set x_edge [expr {$x_last + 3.0}]
+    set x_edge [expr {$x_last + 4.5}]
     hline m6 [expr {$x2 - 1.0}] $x_edge $gap_mid 1.8
     set spine_x [expr {$x_edge - 1.5}]
 
@@ -485,7 +487,7 @@ proc xtal_bank::draw {} {
             set x [expr {$x_a + ($c + 1) * $pitch_x + $plate / 2.0}]
             set y [dict get $line_y $bit]
             vline m5 $x $y [expr {$yb + $channel + 0.5}] 0.5
-            paint_square via4 $x $y 0.13
+            paint_square via4 $x $y 0.1
             set east [expr {$x + 0.5}]
             if {![dict exists $w_of $bit] || $east > [dict get $w_of $bit]} {
                 dict set w_of $bit $east
@@ -493,56 +495,56 @@ proc xtal_bank::draw {} {
         }
 
         # switch pieces, each ending at its gate bus
-        tie p [expr {$x_vss - 0.3}] [expr {[dict get $gate_x 0] + 0.6}] [expr {$y0 - 0.5}]
+        tie p [expr {$x_vss - 0.3}] [expr {[dict get $gate_x 0] + 0.6}] [expr {$y0 - 0.55}]
         foreach bit $bits {
             set n [dict get $counts "$r,$bit"]
             set fw [dict get $finger_width $bit]
             set nf [expr {2 * $n}]
             set x0 [expr {[dict get $gate_x $bit] - 0.75 - $nf * 0.51}]
             set sw [mos n $x0 $y0 $fw 0.13 $nf]
-            extend_strips $sw 0 [expr {$y0 - 0.5}]
+            extend_strips $sw 0 [expr {$y0 - 0.55}]
             set bar_y [expr {[dict get $sw pad_y] + 0.65}]
             drain_bar $sw $bar_y
             set gx [dict get $sw pad_x]
             set gy [dict get $sw pad_y]
-            paint_square via1 $gx $gy 0.13
+            paint_square via1 $gx $gy 0.1
             paint_square m2 $gx $gy 0.2
-            paint_square via2 $gx $gy 0.13
+            paint_square via2 $gx $gy 0.1
             set sx [lindex [dict get $sw strips] 1]
             set ly [dict get $line_y $bit]
-            paint_square via2 $sx $bar_y 0.13
+            paint_square via2 $sx $bar_y 0.1
             vline m3 $sx $ly $bar_y 0.15
-            paint_square via3 $sx $ly 0.13
+            paint_square via3 $sx $ly 0.1
             dict set line_west "$r,$bit" [expr {$sx - 0.2}]
         }
 
         # pull-up pieces packed along the well
-        tie n [expr {$x_p0 - 0.2}] [expr {$x_vdd - 1.0}] [expr {$y0 - 0.5}]
+        tie n [expr {$x_p0 - 0.2}] [expr {$x_vdd - 1.0}] [expr {$y0 - 0.55}]
         set x [expr {$x_p0 + 0.3}]
         set bias_y {}
         foreach bit $bits {
             set n [dict get $counts "$r,$bit"]
             set pl [dict get $pull_length $bit]
             set pu [mos p $x $y0 0.15 $pl $n]
-            extend_strips $pu 0 [expr {$y0 - 0.5}]
+            extend_strips $pu 0 [expr {$y0 - 0.55}]
             set bar_y [expr {[dict get $pu pad_y] + 0.65}]
             drain_bar $pu $bar_y
             set bias_y [dict get $pu pad_y]
-            paint_square via1 [dict get $pu pad_x] $bias_y 0.13
+            paint_square via1 [dict get $pu pad_x] $bias_y 0.1
             set sx [lindex [dict get $pu strips] 1]
             set ly [dict get $line_y $bit]
-            paint_square via2 $sx $bar_y 0.13
+            paint_square via2 $sx $bar_y 0.1
             vline m3 $sx $ly $bar_y 0.15
-            paint_square via3 $sx $ly 0.13
+            paint_square via3 $sx $ly 0.1
             set x [expr {[dict get $pu xend] + 0.5}]
         }
         hline m2 $x_bias [expr {$x - 0.5}] $bias_y 0.2
-        paint_square via2 $x_bias $bias_y 0.13
+        paint_square via2 $x_bias $bias_y 0.1
 
         # row rails to the buses
-        via_stack $x_vss [expr {$y0 - 0.5}] 1 3
-        via_stack $x_vdd [expr {$y0 - 0.5}] 1 3
-        hline m1 [expr {$x_vdd - 1.2}] $x_vdd [expr {$y0 - 0.5}] 0.15
+        via_stack $x_vss [expr {$y0 - 0.55}] 1 3
+        via_stack $x_vdd [expr {$y0 - 0.55}] 1 3
+        hline m1 [expr {$x_vdd - 1.2}] $x_vdd [expr {$y0 - 0.55}] 0.15
 
         # plate lines from the west pieces to the last unit of each bit
         foreach bit $bits {
@@ -597,11 +599,11 @@ proc xtal_bank::draw {} {
     # hold plate down to the hold line
     set hold_tab_x [expr {$hx + 0.6 + $hold_size / 2.0}]
     set hold_edge [expr {$fy + 0.6}]
-    paint_rect m6 [expr {$hold_tab_x - 1.0}] [expr {$hold_edge - 2.6}] \
+    paint_rect m6 [expr {$hold_tab_x - 1.0}] [expr {$hold_edge - 2.7}] \
         [expr {$hold_tab_x + 1.0}] [expr {$hold_edge + 1.0}]
     paint_square via5 $hold_tab_x [expr {$hold_edge - 2.0}] 0.31
     paint_square m5 $hold_tab_x [expr {$hold_edge - 2.0}] 0.5
-    paint_square via4 $hold_tab_x [expr {$hold_edge - 2.0}] 0.13
+    paint_square via4 $hold_tab_x [expr {$hold_edge - 2.0}] 0.1
     vline m4 $hold_tab_x $hold_y [expr {$hold_edge - 2.0}] 0.2
 
     # record the interface
