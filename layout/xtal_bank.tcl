@@ -466,6 +466,7 @@ proc xtal_bank::draw {} {
 
     # Draw switches and pull-ups at the west end of each row
     set w_of [dict create]
+    set plate_taps [dict create]
     for {set r 0} {$r < 9} {incr r} {
         set rr [expr {$r + 1}]
         set yb [expr {$y_a + $rr * $pitch_y}]
@@ -516,6 +517,7 @@ proc xtal_bank::draw {} {
             vline m3 $sx $ly $bar_y 0.15
             paint_square via3 $sx $ly 0.1
             dict set line_west "$r,$bit" [expr {$sx - 0.2}]
+            dict set plate_taps "$r,$bit" $ly
         }
 
         # pull-up pieces packed along the well
@@ -558,6 +560,21 @@ proc xtal_bank::draw {} {
             paint_rect m4 [dict get $line_west "$r,$bit"] [expr {[dict get $line_y $bit] - $w / 2.0}] \
                 $east [expr {[dict get $line_y $bit] + $w / 2.0}]
         }
+    }
+
+    # join each bit's rows on a Metal5 plate bus
+    foreach bit {5 4 3 2 1 0} {
+        set x [expr {[dict get $gate_x $bit] - 0.3}]
+        set ys {}
+        dict for {key y} $plate_taps {
+            lassign [split $key ,] r tap_bit
+            if {$tap_bit == $bit} {
+                lappend ys $y
+                paint_square via4 $x $y 0.1
+            }
+        }
+        set ys [lsort -real $ys]
+        vline m5 $x [lindex $ys 0] [lindex $ys end] 0.5
     }
 
     # Vertical buses
