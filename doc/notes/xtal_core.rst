@@ -1,0 +1,173 @@
+xtal_core layout
+================
+
+The drawn core is one Magic cell, xtal_core, that holds the gain npn13G2, the
+feedback resistor Rf, the series clamp with its gate stack, the enable devices and
+both trim banks. layout/xtal_core.tcl draws it with straight wires and writes
+build/gds/xtal_core.gds. The bank itself is drawn by layout/xtal_bank.tcl, which the
+core script sources and places twice.
+
+.. image:: ../xtal_core.png
+
+The picture is drawn from the GDS by layout/plot.py (``make plot``).
+
+Building and checking
+---------------------
+
+``make layout`` runs Magic headless and then layout/rhigh_layers.py, which adds
+the EXTBlock (111/0) and nSD (7/0) layers that Magic leaves out of every rhigh
+cell. ``make test`` builds the layout before it runs sign-off. While you work on the
+layout, these are the short checks:
+
+.. code-block:: sh
+
+   make layout
+   signoff run signoff/xtal_core.toml --only drc,lvs
+   signoff extract signoff/xtal_core.toml xtal_core
+   signoff sim signoff/xtal_core.toml zc --corner tt
+
+The npn13G2 cells are taken from the kit's sg13g2_pr.gds after
+``gds readonly true``, because Magic's own npn generator gives GDS that the DRC deck
+refuses. Every resistor is drawn with ``bar 0``.
+
+Floorplan
+---------
+
+The cell is symmetric about a vertical axis. The XIN bank lies west of the axis and
+the XOUT bank east of it, as a mirror image, each with its node on the side that
+faces the axis. The core devices sit in a 120 um wide column between the banks.
+
+================================  ==========================================
+Place                             Contents
+================================  ==========================================
+Axis                              Rf (rhigh, 0.5 um by 180 um, straight), gain npn13G2 above it
+West half of the column           clamp gate stack, enable delay (ten rhigh segments of 45 um in series and the 36 um cmim), enable inverter, precharge and base pull-downs
+East half of the column           series clamp (12 fingers of 5 um), collector pull-downs, 20 um clamp gate cmim
+Column edges (x = -58 and +58)    XIN and XOUT trunks on Metal3, next to their own bank's node
+Below the banks                   Metal4 buses for T0 to T5, EN, VDDD and VSS, shared by both banks
+Outside                           substrate-tie ring, joined to VSS
+================================  ==========================================
+
+Every net of the column has a vertical Metal3 trunk on its side of the axis, and the
+device pins reach it with horizontal Metal2 stubs. ICLAMP, ENAB and PRE, which have
+devices on both sides, cross the axis on Metal4. XIN and XOUT never run side by side.
+They are 116 um apart, so no grounded line between them is needed. Substrate ties run
+beside both device columns and above the gain npn, so every N+ area of the column is
+within 20 um of a tie (LU.b).
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+========  =======  =========================================
+Port      Layer    Place
+========  =======  =========================================
+XIN       Metal3   west trunk, at the XIN bank node
+XOUT      Metal3   east trunk, at the XOUT bank node
+IOUT      Metal3   east clamp trunk
+ICLAMP    Metal3   west ICLAMP trunk, at the axis crossing
+ENA       Metal3   west ENA trunk
+ENAB      Metal3   west ENAB trunk, at the axis crossing
+T0 to T5  Metal4   bank bus, on the axis
+EN        Metal4   bank bus, on the axis
+VDDD      Metal4   bank bus, on the axis
+VSS       Metal3   west VSS trunk, at the VSS bus
+========  =======  =========================================
+
+Extracted wiring capacitance
+----------------------------
+
+The figures below are Magic's wiring capacitance (Cw elements) in
+build/extracted/xtal_core.spice, written by
+``signoff extract signoff/xtal_core.toml xtal_core`` on the extracted layout.
+The schematic estimates are the cparasitic loads of ip/xtal_osc.spice before the
+core was drawn.
+
+==============================  ==================  ===================
+Capacitance                     Extracted layout    Schematic estimate
+==============================  ==================  ===================
+XIN to VSS                      84.1 fF             60 fF
+XOUT to VSS                     88.8 fF             60 fF
+XIN to XOUT                     0.018 fF            10 fF
+XIN to its bank's plates        137.3 fF            none
+XOUT to its bank's plates       137.3 fF            none
+IOUT, all                       9.1 fF              15 fF
+ICLAMP, all                     33.6 fF             10 fF
+ENA, all                        8.4 fF              20 fF
+ENAB, all                       22.9 fF             20 fF
+==============================  ==================  ===================
+
+The core's own trunks and stubs, drawn with the banks left out, give 28.0 fF on XIN
+and 39.4 fF on XOUT. The rest of the node capacitance to VSS and all of the
+capacitance to the plates is bank wiring. The plate capacitance is about 2 to 3 %
+of each bit and switches with it, so it moves the bit weights rather than the fixed
+load. XIN to XOUT stays far inside the 0.1 pF that the Budgets section of the
+architecture allows.
+
+Negative resistance of the extracted core
+------------------------------------------
+
+``signoff run signoff/xtal_core.toml`` simulates benches/zc_core.spice on the
+extracted core alone. The deck feeds IOUT and ICLAMP from the schematic of xtal_dac,
+loads IDET with a diode of the detector's input size and keeps the crystal board of
+the whole-oscillator benches. The detector and squarer inputs are not on XIN here,
+so these figures are higher than those of the whole oscillator.
+
+========  ===============  ================  ====================
+Corner    Code 0           Code 63           Clamp Vds, full bias
+========  ===============  ================  ====================
+tt        454.3 ohm        406.4 ohm         10.3 mV
+slow      473.9 ohm        369.9 ohm         5.4 mV
+fast      427.1 ohm        440.1 ohm         21.5 mV
+========  ===============  ================  ====================
+
+The schematic of the same deck gives 429.7 and 413.7 ohm at tt.
+
+Layout failures
+---------------
+
+Each failure below was reported by ``signoff run signoff/xtal_core.toml --only
+drc`` or ``--only lvs`` on a build of the script, and was mended in the script.
+
+Substrate ties
+   Painting only the psubstratepcontact type gave Activ, pSD and Metal1 equal to the
+   contact area. The deck reported Cnt.c and Cnt.g2 at every tie contact (3,838 of
+   each) and M1.c1 at the ring's corners. The tie now paints pSD diffusion 0.2 um and
+   Metal1 0.1 um beyond the contacts.
+
+PMOS without a lower gate contact
+   The precharge PMOS drawn with its gate contact on top only failed pSD.i and pSD.i1
+   (pSD enclosure of the PFET gate in ThickGateOx) at the device. It now has gate
+   contacts at both ends, and its source and drain leave sideways on Metal2. Its lower
+   gate contact alone on Metal2 failed M2.d (0.144 um2), so a short Metal2 tail is
+   added to it.
+
+Tie links beside a via stair
+   A tie's Metal2 link and the last via of the fixed capacitor's stair were 0.6 um
+   apart in y and failed M2.b. A second tie link crossed the npn's tie link. The links
+   were moved apart and the second one removed.
+
+TopVia1 enclosure
+   A via5 box of 1.8 um gave TopMetal1 less than its 0.42 um enclosure of TopVia1
+   (TV1.d). TopMetal1 is now painted 0.5 um wider around each TopVia1.
+
+Node wire narrower than the bank's pin
+   A 2 um TopMetal1 wire into the bank's 3.6 um NODE pin made notches that failed
+   TM1.b (1.64 um). The wire now has the pin's height.
+
+Bank schematic
+   LVS first stopped with "the schematic of xtal_core has no .subckt xtal_bank". The
+   configuration lists ip/xtal_bank.spice beside the core's own schematic.
+
+Stacked vias
+   Magic represents only pairs of stacked contact types, so the script never paints
+   two via types on one box. Each change of more than one layer is a stair of single
+   vias, 1.1 um apart.
+
+Planted fault
+-------------
+
+tests/faults/clamp_gate_trunk.patch wires the series clamp's gate to the ENAB trunk,
+which runs beside its own ICLAMP trunk. The [[fault]] of signoff/xtal_core.toml
+rebuilds the GDS with ``make layout`` and expects LVS to fail.
