@@ -1,11 +1,7 @@
 # Pierce core layout
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[file exists $root/layout/xtal_bank.tcl]} {
-    source $root/layout/xtal_bank.tcl
-} else {
-    source $root/layout/xtal_bank_stub.tcl
-}
+source $root/layout/xtal_bank.tcl
 
 # Drawing helpers
 
