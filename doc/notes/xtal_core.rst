@@ -124,6 +124,40 @@ fast      427.1 ohm        440.1 ohm         21.5 mV
 
 The schematic of the same deck gives 429.7 and 413.7 ohm at tt.
 
+Whole oscillator on the extracted core
+--------------------------------------
+
+With the layout key of xtal_core in signoff/xtal.toml, every whole-oscillator bench
+simulates the flat extracted core, both banks included, and ip/xtal_osc.spice keeps
+only the estimated load on IDET. Inner nets of the core then carry their flattened
+names, so the bank's MSB plate on XOUT is ``xosc.xcore.xbank2_plate5``.
+
+The pulling bench was run at tt on this layout with ``signoff sim signoff/xtal.toml
+pulling --corner tt``, extracted layout for the core and schematics for the rest.
+
+==================  ==================  =====================  ==========
+Figure              Matched             Two mismatch samples   Limit
+==================  ==================  =====================  ==========
+Code 63 (low)       -53.84 ppm          -53.25, -53.24 ppm     at most -50
+Code 0 (high)       +86.76 ppm          +85.59, +85.59 ppm     at least +50
+Largest step        4.582 ppm           4.503, 4.512 ppm       at most 4
+Smallest step       0.821 ppm           0.803, 0.809 ppm       at least 0
+==================  ==================  =====================  ==========
+
+The mismatch samples were run before the estimated core loads were removed from
+ip/xtal_osc.spice, so they carry 130 fF more on each node than the matched run. Their
+figures differ from a matched run of the same netlist (4.519 ppm largest step) by
+the few thousandths of a ppm that unit cap_cmim mismatch gives, which shows that the
+samples reach the extracted banks. The bench accepts no single sample, so two were
+run.
+
+The largest step is from code 7 to 8 and the smallest from code 55 to 56, so bit 3
+of the drawn bank is heavy against bits 0 to 2. Each plate line of the bank also
+couples 2 to 3 % of its bit's capacitance to the node. The largest-step row is
+missed on the extracted layout and is not met until the bank is mended. A matched
+pulling run on the extracted core takes about 8 minutes of CPU at tt, against about
+4.4 minutes on the schematic.
+
 Layout failures
 ---------------
 
