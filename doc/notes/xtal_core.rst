@@ -155,8 +155,7 @@ The largest step is from code 7 to 8 and the smallest from code 55 to 56, so bit
 of the drawn bank is heavy against bits 0 to 2. Each plate line of the bank also
 couples 2 to 3 % of its bit's capacitance to the node. The largest-step row is
 missed on the extracted layout and is not met until the bank is mended. A matched
-pulling run on the extracted core takes about 8 minutes of CPU at tt, against about
-4.4 minutes on the schematic.
+pulling run on the extracted core takes about 8 minutes of CPU at tt.
 
 Layout failures
 ---------------
