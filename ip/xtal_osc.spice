@@ -13,13 +13,6 @@ XDET XIN IDET ENA AMPHI VDDA VDDD VSS xtal_detector
 * Squarer
 XSQ XIN EN CLKOUT VDDD VSS xtal_squarer
 
-* Estimated wire loads
-XWXIN XIN VSS cparasitic c=60f
-XWXOUT XOUT VSS cparasitic c=60f
-XWX3 XIN XOUT cparasitic c=10f
-XWIOUT IOUT VSS cparasitic c=15f
-XWCL ICLAMP VSS cparasitic c=10f
+* Estimated wire load outside the drawn core
 XWDET IDET VSS cparasitic c=10f
-XWENA ENA VSS cparasitic c=20f
-XWENAB ENAB VSS cparasitic c=20f
 .ends xtal_osc
