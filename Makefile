@@ -3,12 +3,11 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/xtal.toml
 CORNER ?= tt
-BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
-PYTHON_EXE ?= python3
+BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip bank
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/xtal_core.gds
 
-.PHONY: setup test unit signoff main pending rm20 layout plot $(BENCHES)
+.PHONY: setup test unit signoff main pending rm20 layout rules plot $(BENCHES)
 
 setup: .venv/.ready
 
@@ -19,7 +18,7 @@ setup: .venv/.ready
 	touch $@
 
 # Run every test, then the whole sign-off
-test: setup pending unit layout signoff
+test: setup pending unit layout rules signoff
 
 unit: setup
 	$(PYTHON) -m pytest -v tests
@@ -33,15 +32,19 @@ signoff: setup
 	exit $$status
 
 # Draw the core with Magic, then add the rhigh layers that Magic leaves out
-layout:
+layout: setup
 	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/xtal_core.tcl < /dev/null
 	test -f $(CORE_GDS)
-	$(PYTHON_EXE) layout/rhigh_layers.py $(CORE_GDS)
+	$(PYTHON) layout/rhigh_layers.py $(CORE_GDS)
+
+# Measure the latch-up tie distance and the wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/check_rules.py $(CORE_GDS) xtal_core
 
 # Draw the core's picture for the documents
 plot: layout
-	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) doc/xtal_core.png
+	$(PYTHON) layout/plot.py $(CORE_GDS) doc/xtal_core.png
 
 pending:
 	@echo "signoff/pending:"

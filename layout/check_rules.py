@@ -57,7 +57,7 @@ def region(layout, cell, layer):
 
 
 def latchup(layout, cell):
-    """N+ active in the substrate that lies farther than 20 um from a substrate tie."""
+    """N+ active in the substrate farther than 20 um from a tie, and the counts checked."""
     activ = region(layout, cell, ACTIV)
     psd = region(layout, cell, PSD)
     pwell = db.Region(cell.bbox()) - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK)
@@ -69,7 +69,7 @@ def latchup(layout, cell):
     reach = ties
     for _ in range(int(round(TIE_DISTANCE_UM / TIE_GROWTH_STEP_UM))):
         reach = reach.sized(step, 2)
-    return nactive - reach
+    return nactive - reach, nactive.count(), ties.count()
 
 
 def wide_spacing(layout, cell, rule):
@@ -89,7 +89,10 @@ def check(path, cell_name):
     """Violations of every rule, as (rule name, count, first place in um)."""
     layout, cell = load(path, cell_name)
     results = []
-    found = latchup(layout, cell)
+    found, areas, ties = latchup(layout, cell)
+    if areas and not ties:
+        raise RuleError("N+ areas in the substrate but no substrate tie")
+    print("LU.b: %d N+ areas in the substrate, %d substrate ties" % (areas, ties))
     results.append(("LU.b N+ within %g um of a tie" % TIE_DISTANCE_UM, found))
     for rule in WIDE_RULES:
         found = wide_spacing(layout, cell, rule)
