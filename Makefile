@@ -7,7 +7,7 @@ BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/xtal_core.gds
 
-.PHONY: setup test unit signoff main pending rm20 layout rules plot $(BENCHES)
+.PHONY: setup test unit signoff main pending rm20 crossings layout rules plot $(BENCHES)
 
 setup: .venv/.ready
 
@@ -59,3 +59,7 @@ $(BENCHES): setup
 # Run the search with a 20 ohm crystal (a legal crystal well below the worst case)
 rm20: setup
 	XTAL_RM=20 signoff sim $(CONFIG) search --corner tt
+
+# Run each block's shortest bench at the crossings of the specification's ranges (outside CI)
+crossings: setup layout
+	signoff run -j 2 crossings/xtal_crossings.toml
