@@ -11,12 +11,13 @@ import numpy as np
 
 from . import circuit, harmonic, spice
 
-# Against 64 steps a cycle, 30 settling and 6 measured cycles, these settings move
-# -Re{Zc1} by at most 1.5 ohm and the amplitude by 0.5% (trim code 37, bias code 8, tt)
-# in under half the run time.
+# Against 64 steps a cycle, 30 settling and 6 measured cycles, 20 settling and 4
+# measured cycles at 32 steps moved -Re{Zc1} by at most 1.5 ohm and the amplitude by
+# 0.5% (trim code 37, bias code 8, tt). 24 steps a cycle then moved -Re{Zc1} by at
+# most 0.3 ohm more, while 14 settling cycles moved it by 0.7 ohm.
 SETTLE_CYCLES = 20
 MEASURE_CYCLES = 4
-STEPS_PER_CYCLE = 32
+STEPS_PER_CYCLE = 24
 
 
 def drive(currents, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
@@ -89,21 +90,33 @@ def measure(code, trim, currents, name="zc1", run=None):
 
 
 CURRENTS = (2e-6, 25e-6, 60e-6, 100e-6, 150e-6, 210e-6, 290e-6, 400e-6)
+# about 43 mV and up: after the first trip a search never takes the base below the
+# release (about 80 mV), so only full scale needs the small-signal end
+SETTLED_CURRENTS = CURRENTS[3:]
+FULL_SCALE = 31
 
 
 class Tables:
-    """Large-signal tables of the codes that a sequence visits, measured when first asked."""
+    """Large-signal tables of the codes that a sequence visits, measured when first asked.
 
-    def __init__(self, trim, currents=CURRENTS, name="zc1"):
+    With partial, every code but full scale is measured at those currents only, and
+    asking such a code below its smallest amplitude fails.
+    """
+
+    def __init__(self, trim, currents=CURRENTS, name="zc1", partial=None):
         self.trim = trim
-        self.currents = list(currents)
+        self.full = list(currents)
+        self.partial = list(partial) if partial else None
         self.name = name
         self.tables = {}
         self.functions = {}
 
+    def currents(self, code):
+        return self.full if self.partial is None or code == FULL_SCALE else self.partial
+
     def table(self, code):
         if code not in self.tables:
-            self.tables[code] = measure(code, self.trim, self.currents, self.name)
+            self.tables[code] = measure(code, self.trim, self.currents(code), self.name)
         return self.tables[code]
 
     def rneg(self, code, amplitude):
@@ -111,13 +124,16 @@ class Tables:
             rows = self.table(code)
             rows = rows[np.argsort(rows[:, 0])]
             self.functions[code] = _interpolator([(a, r) for a, r, _ in rows])
+        if self.currents(code) is self.partial and amplitude < np.min(self.table(code)[:, 0]):
+            raise spice.SimulationError("code %d asked at %.1f mV, below its table"
+                                        % (code, 1e3 * amplitude))
         return self.functions[code](amplitude)
 
     def current_for(self, code, amplitude):
         """Drive current that gave a base amplitude, interpolated in the table."""
         rows = self.table(code)
         order = np.argsort(rows[:, 0])
-        currents = np.asarray(self.currents)[order]
+        currents = np.asarray(self.currents(code))[order]
         return float(np.interp(amplitude, rows[order, 0], currents))
 
 

@@ -46,3 +46,23 @@ def test_a_second_stop_fails(bench):
 
     with pytest.raises(spice.SimulationError):
         zc1.measure(3, 5, (20e-6, 40e-6), run=run)
+
+
+def test_partial_tables_keep_full_scale_whole(monkeypatch):
+    asked = []
+
+    def measure(code, trim, currents, name):
+        asked.append((code, tuple(currents)))
+        # amplitude 0.4 V/mA of drive, -Re{Zc1} falling with amplitude
+        return np.array([(400 * c, 200 - 1e3 * 400 * c, 900) for c in currents])
+
+    monkeypatch.setattr(zc1, "measure", measure)
+    tables = zc1.Tables(37, partial=zc1.SETTLED_CURRENTS)
+    tables.table(31)
+    tables.table(8)
+    assert asked == [(31, zc1.CURRENTS), (8, zc1.SETTLED_CURRENTS)]
+    assert tables.rneg(31, 0.0008) == pytest.approx(199.2, abs=0.01)
+    assert tables.rneg(8, 0.084) == pytest.approx(116.0, abs=0.01)
+    with pytest.raises(spice.SimulationError):
+        tables.rneg(8, 0.030)
+    assert tables.current_for(8, 0.084) == pytest.approx(210e-6)
