@@ -63,31 +63,41 @@ def clock_ratio(data, window, vddd):
 DETECTOR_CYCLES = 20
 
 
-def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
-    """Base amplitude, AMPHI and the state the detector's levels ask for, at the window's end.
+def level(data, start, stop, vddd, name="v(amphi)"):
+    """A logic signal's level over [start, stop]; it must not toggle there."""
+    time = data["time"]
+    keep = (time >= start) & (time <= stop)
+    if not keep.any():
+        raise spice.SimulationError("no %s samples from %.4g to %.4g s" % (name, start, stop))
+    high = data[name][keep] > vddd / 2
+    if high.any() and not high.all():
+        raise spice.SimulationError("%s toggles from %.4g to %.4g s" % (name, start, stop))
+    return bool(high.all())
 
-    AMPHI must sit on one side of VDDD/2 for the last cycles. The expected state is
-    high above the trip, low below the release and None inside the hysteresis band.
+
+def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
+    """Base amplitude, AMPHI and the state the levels ask for at the window's end, and AMPHI at the start.
+
+    The expected state is high above the trip, low below the release and None inside
+    the hysteresis band. Each run starts from rest, so AMPHI must start low.
     """
     time = data["time"]
-    start = window[1] - cycles / circuit.FREQUENCY
+    period = 1 / circuit.FREQUENCY
+    start = window[1] - cycles * period
     amplitude = abs(harmonic.phasor(time, data["v(xin)"], circuit.FREQUENCY, start, window[1]))
-    keep = (time >= start) & (time <= window[1])
-    high = data["v(amphi)"][keep] > vddd / 2
-    if not keep.any():
-        raise spice.SimulationError("no AMPHI samples at the window's end")
-    if high.any() and not high.all():
-        raise spice.SimulationError("AMPHI toggles in the last %d cycles" % cycles)
+    high = level(data, start, window[1], vddd)
+    start_high = level(data, time[0], time[0] + cycles * period, vddd)
     trip, release = levels
     expected = True if amplitude >= trip else False if amplitude <= release else None
-    return amplitude, bool(high.all()), expected
+    return amplitude, high, expected, start_high
 
 
 def agreement(states):
-    """1 when AMPHI follows the amplitude in every run and both states were asked for."""
-    definite = [(high, expected) for _, high, expected in states if expected is not None]
-    asked = {expected for _, expected in definite}
-    return int(asked == {True, False} and all(high == expected for high, expected in definite))
+    """1 when AMPHI starts low, follows the amplitude in every run, and rises in one."""
+    definite = [(high, expected) for _, high, expected, _ in states if expected is not None]
+    rose = any(expected for _, expected in definite)
+    return int(rose and all(high == expected for high, expected in definite)
+               and not any(start_high for *_, start_high in states))
 
 
 def power(data, window, vdd, vddd):

@@ -4,10 +4,10 @@ import sys
 
 from . import detector, osc, sequence, spice
 
-# The growing code is preloaded above the trip and the decaying one below the
-# release, so each run also asks a definite state of AMPHI. Both moves lower the
-# margin that the run reads.
-PRELOAD = {1: 1.04, -1: 0.96}
+# The growing code is preloaded 4% above the trip, so its run asks AMPHI to rise, at
+# the cost of a slightly lower margin. The decaying code's steady amplitude can lie
+# a few mV under the release, so its run stays at the trip.
+PRELOAD = {1: 1.04, -1: 1.0}
 
 
 def worst_ratio(ratios):
@@ -25,16 +25,17 @@ def main():
         raise RuntimeError("search result %d leaves no code on both sides" % result)
 
     figures, ratios, states = {}, [], []
-    for code, sign, figure, level in ((result + 1, 1, "grow_margin_ohm", levels[0]),
-                                      (result - 1, -1, "decay_margin_ohm", levels[1])):
-        current = tables.current_for(code, PRELOAD[sign] * level)
+    for code, sign, figure in ((result + 1, 1, "grow_margin_ohm"),
+                               (result - 1, -1, "decay_margin_ohm")):
+        current = tables.current_for(code, PRELOAD[sign] * levels[0])
         data, window = osc.simulate(code, trim, current, rm, "osc")
         rneg = osc.closed_loop(data, window, rm)
         ratio = osc.clock_ratio(data, window, vddd)
         state = osc.detector_state(data, window, vddd, levels)
         print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period, "
-              "base %.1f mV, AMPHI %s, expected %s" % (
-                  code, rneg, ratio, 1e3 * state[0], "high" if state[1] else "low",
+              "base %.1f mV, AMPHI %s then %s, expected %s" % (
+                  code, rneg, ratio, 1e3 * state[0], "high" if state[3] else "low",
+                  "high" if state[1] else "low",
                   {True: "high", False: "low", None: "either"}[state[2]]), file=sys.stderr)
         figures[figure] = sign * (rneg - rm)
         ratios.append(ratio)

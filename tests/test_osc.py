@@ -16,18 +16,20 @@ def run(amplitude, amphi):
 
 
 def test_state_above_the_trip_and_below_the_release():
-    amplitude, high, expected = osc.detector_state(
-        run(0.095, lambda t: np.full_like(t, 1.2)), WINDOW, 1.2, LEVELS)
+    rises = lambda t: 1.2 * (t > WINDOW[1] / 2)
+    amplitude, high, expected, start_high = osc.detector_state(
+        run(0.095, rises), WINDOW, 1.2, LEVELS)
     assert amplitude == pytest.approx(0.095, rel=1e-3)
-    assert (high, expected) == (True, True)
-    amplitude, high, expected = osc.detector_state(
+    assert (high, expected, start_high) == (True, True, False)
+    amplitude, high, expected, start_high = osc.detector_state(
         run(0.070, lambda t: np.zeros_like(t)), WINDOW, 1.2, LEVELS)
     assert amplitude == pytest.approx(0.070, rel=1e-3)
-    assert (high, expected) == (False, False)
+    assert (high, expected, start_high) == (False, False, False)
 
 
 def test_state_inside_the_band_asks_nothing():
-    _, _, expected = osc.detector_state(run(0.085, lambda t: np.zeros_like(t)), WINDOW, 1.2, LEVELS)
+    _, _, expected, _ = osc.detector_state(run(0.085, lambda t: np.zeros_like(t)), WINDOW, 1.2,
+                                           LEVELS)
     assert expected is None
 
 
@@ -41,9 +43,11 @@ def test_toggling_or_missing_amphi_fails():
         osc.detector_state(data, WINDOW, 1.2, LEVELS)
 
 
-def test_agreement_needs_both_states_in_both_orders():
-    assert osc.agreement([(0.09, True, True), (0.08, False, False)]) == 1
-    assert osc.agreement([(0.08, False, False), (0.09, True, True)]) == 1
-    assert osc.agreement([(0.09, False, True), (0.08, False, False)]) == 0
-    assert osc.agreement([(0.09, True, True), (0.08, True, False)]) == 0
-    assert osc.agreement([(0.09, True, True), (0.085, False, None)]) == 0
+def test_agreement_needs_a_rise_from_low_in_both_orders():
+    assert osc.agreement([(0.09, True, True, False), (0.08, False, False, False)]) == 1
+    assert osc.agreement([(0.08, False, False, False), (0.09, True, True, False)]) == 1
+    assert osc.agreement([(0.09, True, True, False), (0.085, True, None, False)]) == 1
+    assert osc.agreement([(0.09, False, True, False), (0.08, False, False, False)]) == 0
+    assert osc.agreement([(0.09, True, True, False), (0.08, True, False, False)]) == 0
+    assert osc.agreement([(0.085, False, None, False), (0.08, False, False, False)]) == 0
+    assert osc.agreement([(0.09, True, True, True), (0.08, False, False, False)]) == 0

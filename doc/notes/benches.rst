@@ -31,3 +31,43 @@ Newton steps for the operating point.
 
 A 1 ns step in the clamp bench stopped trap on the npn at the fast corner, and it
 read the collector peak 30 mV low. The bench runs at 0.5 ns.
+
+Run time
+--------
+
+A clean-clone CI run of the first cut took 42 minutes on 8 cores and 275 CPU-minutes.
+The long poles were the pulling bench (133 CPU-minutes over 30 mismatch samples), osc
+(39), trip (38), search (24), clamp (23) and locus (12). Each was shortened where what
+it shows stays intact. The figures below are from one-bench runs at tt on the
+schematic (`signoff sim signoff/xtal.toml BENCH --corner tt`) unless they say otherwise.
+
+Every operating point of the whole oscillator started from the solver's own guess
+fails its first Newton attempt and takes about 1.5 s of gmin stepping. A network run
+now first solves one operating point, prints every node voltage, and starts the
+operating points of its .ac runs from them with .nodeset. They then converge in a few
+Newton steps to the same impedances, equal to every printed digit. The start point
+serves one bias code. The locus bench sweeps the bias code, and there a start point
+from zero bias made each operating point several times slower, so it runs without one.
+
+The pulling bench ran 64 trim codes, each with two .ac runs. Each bank is a one-port at
+its node whose bits are parallel branches set by their own switches, so the network's
+admittance at any code is that of code 0 plus the change of every bit that is on. The
+bench now runs code 0 and the six single-bit codes, composes the others, and runs codes
+31 and 63 directly as a check that must agree within 0.05 ppm. On the schematic at tt
+both agree within 0.0012 ppm and every figure is unchanged (-57.77 and +90.66 ppm,
+steps 1.559 to 3.554 ppm). A sample fell from about 6.4 to 0.65 minutes, of which the
+large-signal check of one code takes 0.55.
+
+The large-signal Zc1 tables of the search, osc and power benches were the next pole, at
+about 50 s a code and six or seven codes a search. At 24 steps a cycle in place of 32,
+-Re{Zc1} of bias code 8 moved by at most 0.3 ohm between 43 and 175 mV. After the
+first trip a search never takes the base below the release level, so every code but
+full scale is now measured from 43 mV (100 uA of drive) up, five drive steps in place
+of eight. A code asked below its table fails the bench.
+
+The whole-circuit runs of the osc bench now take 80 steps a cycle in place of 160. At
+bias code 7, trim code 37, tt, the closed-loop -Re{Zc} read 78.42 ohm against 78.35 ohm.
+
+The clamp bench re-enables 5 us after its disable in place of 10 us and ends at 32 us.
+The crystal then rings harder at the re-enable, and the run is a fifth shorter (5.1
+minutes at fast).
