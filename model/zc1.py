@@ -11,13 +11,12 @@ import numpy as np
 
 from . import circuit, harmonic, spice
 
-# Against 64 steps a cycle, 30 settling and 6 measured cycles, 20 settling and 4
-# measured cycles at 32 steps moved -Re{Zc1} by at most 1.5 ohm and the amplitude by
-# 0.5% (trim code 37, bias code 8, tt). 24 steps a cycle then moved -Re{Zc1} by at
-# most 0.3 ohm more, while 14 settling cycles moved it by 0.7 ohm.
+# Against 64 steps a cycle, 30 settling and 6 measured cycles, these settings move
+# -Re{Zc1} by at most 1.5 ohm and the amplitude by 0.5% (trim code 37, bias code 8, tt)
+# in under half the run time. At 24 steps trap stopped on the extracted core.
 SETTLE_CYCLES = 20
 MEASURE_CYCLES = 4
-STEPS_PER_CYCLE = 24
+STEPS_PER_CYCLE = 32
 
 
 def drive(currents, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):

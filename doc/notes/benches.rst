@@ -60,7 +60,9 @@ large-signal check of one code takes 0.55.
 
 The large-signal Zc1 tables of the search, osc and power benches were the next pole, at
 about 50 s a code and six or seven codes a search. At 24 steps a cycle in place of 32,
--Re{Zc1} of bias code 8 moved by at most 0.3 ohm between 43 and 175 mV. After the
+-Re{Zc1} of bias code 8 moved by at most 0.3 ohm between 43 and 175 mV on the
+schematic, but trap stopped with "timestep too small" on the extracted core in the same
+deck that passes at 32 steps, so the tables stay at 32. After the
 first trip a search never takes the base below the release level, so every code but
 full scale is now measured from 43 mV (100 uA of drive) up, five drive steps in place
 of eight. A code asked below its table fails the bench.
