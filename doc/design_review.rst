@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut, by reading and
-arithmetic, from the sides of ordinary operation, limits and mode changes, and the
-budgets. Each finding below names the case that fails, its severity, the fix, and the
+The plan was reviewed three times, by reading and arithmetic, from the sides of
+ordinary operation, limits and mode changes, and the budgets: before the first
+transistor cut, during it, and before the layout and the search logic. Each finding below names the case that fails, its severity, the fix, and the
 test or bench run that would fail if the fault came back. Where no test covers a
 finding yet, the table says so.
 
@@ -43,8 +43,8 @@ First review
        margin once off-bit residue and package capacitance are added.
      - C(0) is 5.1 pF and the LSB 0.095 pF per side. An off bit keeps at most 1.5 %
        of its capacitance.
-     - pulling at every corner with its samples, on the schematic banks. The
-       extracted banks are not simulated yet.
+     - pulling at every corner with its samples, on the extracted core with both
+       banks drawn.
    * - DR4
      - high
      - A trial held for too short a time is decided on an amplitude still on its way
@@ -108,7 +108,7 @@ Second review
        level plus twice the ring (1.6 V seen in the first cut).
      - For about 2 us after ENA rises the core holds XOUT low and precharges XIN from
        its clamp stack's npn diode, so the npn conducts as soon as XOUT is released.
-     - clamp at every corner re-enables 10 us after the full-bias disable.
+     - clamp at every corner re-enables 5 us after the full-bias disable.
    * - RR2
      - high
      - A 5-bit SAR applies code 0, as a trial or as a result, with a crystal well below
@@ -135,10 +135,10 @@ Second review
        bench with trim code 0).
      - xtal_bank has an EN input and keeps every switch on while EN is low and for
        about 5 us after it rises, so the plates stay at VSS while the node settles.
-     - clamp at every corner prints plate_max_v, the MSB switch drain on XOUT at trim
-       code 0, held at 1.32 V or less by a row of the project's own (0.63 V at slow,
-       0.79 V at tt, 1.04 V at fast). The hold raises the re-enable collector peak to
-       1.37 V at slow, which the collector row still holds.
+     - clamp at every corner prints plate_max_v, the highest off-bit switch drain of
+       both banks at trim code 0, held at 1.32 V or less by a row of the project's
+       own. The hold raises the re-enable collector peak, which the collector row
+       still holds.
    * - RR5
      - medium
      - The detector's trip window holds offset, drift and hysteresis, but no bench
@@ -157,4 +157,84 @@ Second review
        between them is in no extracted netlist.
      - The drawn core is one parent cell with xtal_core, both banks and their wiring,
        checked and extracted as one.
-     - Not built: the layout comes later, and the case is on the pending list.
+     - signoff/xtal_core.toml signs off the drawn core with both banks (DRC, LVS,
+       both -Re{Zc} rows after extraction), and every bench of signoff/xtal.toml
+       simulates the extracted core.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - TR1
+     - high
+     - A code that settles inside the detector's hysteresis band never lifts amp_hi
+       again after its restore, so a restore held until amp_hi is high never ends.
+     - The restore lasts one wait, whatever amp_hi does. The remaining trials fail at
+       once and the verify step lifts the code.
+     - Not built: the logic bench's case waits for the search RTL. The search bench's
+       sequence is on the pending list with the RTL.
+   * - TR2
+     - high
+     - Tracking on edges of amp_hi lowers the code after a time-out until it is below
+       critical, and after a normal search sinks the amplitude below 70 mV.
+     - Both tracking rules act on amp_hi's level.
+     - Not built: the hot-to-cold and cold-to-hot ramps wait for the search RTL
+       (search_tracking on the pending list).
+   * - TR3
+     - high
+     - CI took 42 minutes on 8 cores and 275 CPU-minutes, well over 120 minutes on a
+       2-core machine.
+     - Pulling composes every code from code 0 and the single-bit networks and checks
+       two codes directly, network runs start from one operating point, the search
+       measures full scale whole and other codes from 43 mV up, the osc runs take 80
+       steps a cycle and the clamp bench is a fifth shorter. The bench notes give the
+       times.
+     - .ci/run prints each bench's wall time and the run's CPU time.
+   * - TR4
+     - medium
+     - Pulling rows judged on a cell that no extracted netlist holds could lose the
+       banks' mismatch.
+     - The pulling rows name xtal_core, which holds both banks once drawn.
+     - A draft run of two mismatch samples on the extracted core gave figures that
+       differ from the matched run (core notes); pulling at every corner with its 10
+       samples on the extracted core.
+   * - TR5
+     - high
+     - A 20 ohm crystal held at trial code 16 swings the base 1.4 V peak to peak at
+       fast and lifts an off plate to 1.40 V.
+     - See the core notes.
+     - lowesr bench at every corner, codes 16 and 31, rows of the project's own.
+   * - TR6
+     - medium
+     - The bank_plate row read one plate of one bank at nominal, while leakage
+       mismatch at 105 C can move a plate by about 0.3 V.
+     - The clamp bench reads the highest of all twelve plates, and a bench of one bank
+       through enable runs 10 fixed-seed samples at fast.
+     - clamp at every corner (bank_plate); bank at fast with 10 samples
+       (bank_plate_mismatch), 0.62 to 0.90 V on the schematic bank.
+   * - TR7
+     - medium
+     - No whole-circuit run looked at AMPHI, so a detector that never trips in the
+       assembled oscillator passed every main row.
+     - The osc bench preloads the growing code 4% above the trip, saves AMPHI, and
+       requires it to start low, rise in that run and agree with the amplitude in
+       every run whose amplitude lies outside the hysteresis band.
+     - osc at every corner (main_detector, a row of the project's own).
+   * - TR8
+     - medium
+     - README called every figure a schematic one, and its pulling figures came from
+       one-bench runs.
+     - Each README row says model, schematic or extracted layout and names the run.
+     - README read at each landing.
+
+Checked and found sound in the third review: the detector's hold node settles in about
+0.3 us against relaxation times of 0.36 to 0.55 ms, and 0.1 pF more between XIN and
+XOUT would cost about 1.4 ppm at the -50 ppm end. The drawn core adds 0.02 fF there.
