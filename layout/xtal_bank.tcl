@@ -3,8 +3,8 @@
 namespace eval xtal_bank {
     variable unit 7.955
     variable pitch_x 9.8
-    variable pitch_y 14.555
-    variable channel 5.4
+    variable pitch_y 16.155
+    variable channel 7.0
 
     # Bit of each array unit, west to east, south row first; every row is a palindrome
     # and row r equals row 8-r, so every bit has its centroid on the centre unit
@@ -422,10 +422,8 @@ proc xtal_bank::draw {} {
     set hold_size 28.0
     set y_a [expr {$y_caps + $fixed_size + 4.0}]
 
-    # keep the well column and buses clear of the array
     set top [expr {$y_a + 11 * $pitch_y}]
-    paint_rect nwell [expr {$x_p0 - 0.6}] [expr {$y_a + $pitch_y + 5.5}] \
-        [expr {$x_vdd - 0.6}] [expr {$y_a + 10 * $pitch_y}]
+
 
     # Draw units and dummies
     for {set c 0} {$c < 9} {incr c} {
@@ -464,121 +462,139 @@ proc xtal_bank::draw {} {
     hline m6 [expr {$x2 - 1.0}] $x_edge $gap_mid 1.8
     set spine_x [expr {$x_edge - 1.5}]
 
-    # Draw switches and pull-ups at the west end of each row
-    set w_of [dict create]
-    set plate_taps [dict create]
-    for {set r 0} {$r < 9} {incr r} {
-        set rr [expr {$r + 1}]
+    # Draw each unit's own switch and pull-up in the channel below it
+    set stack_dy 6.3
+    set x_east [expr {$x_a + 8 * $pitch_x - 0.3}]
+    set plate_x [dict create]
+    set shield_x {}
+    foreach bit {2 3 4 5} step {0 1 2 3} {
+        dict set plate_x $bit [expr {$x_vdd - 1.2 - 1.4 * $step}]
+        lappend shield_x [expr {$x_vdd - 1.9 - 1.4 * $step}]
+    }
+    set plate_ys [dict create]
+    for {set rr 1} {$rr < 10} {incr rr} {
         set yb [expr {$y_a + $rr * $pitch_y}]
-        set y0 [expr {$yb + 7.0}]
-        set bits [lsort -unique -decreasing -integer [lindex $pattern $r]]
+        set row [lindex $pattern [expr {$rr - 1}]]
+        set bits [lsort -unique -decreasing -integer $row]
 
-        # plate lines in the channel, MSB on top
-        set line_top [expr {$yb + $channel - 0.6}]
-        set line_y [dict create]
-        foreach bit $bits {
-            set w [dict get $line_width $bit]
-            dict set line_y $bit [expr {$line_top - $w / 2.0}]
-            set line_top [expr {$line_top - $w - 0.5}]
+        # rails and well
+        tie p [expr {$x_vss - 0.3}] $x_east [expr {$yb + 0.45}]
+        tie n [expr {$x_vdd - 0.3}] $x_east [expr {$yb + 3.85}]
+        paint_rect nwell [expr {$x_vdd - 0.7}] [expr {$yb + 3.4}] [expr {$x_east + 0.4}] [expr {$yb + 5.5}]
+        via_stack $x_vss [expr {$yb + 0.45}] 1 3
+        via_stack $x_vdd [expr {$yb + 3.85}] 1 3
+        foreach x $shield_x {
+            via_stack $x [expr {$yb + 0.45}] 1 3
         }
 
-        # stubs from every unit to its line
-        for {set c 0} {$c < 7} {incr c} {
-            set bit [lindex $pattern $r $c]
-            set x [expr {$x_a + ($c + 1) * $pitch_x + $plate / 2.0}]
-            set y [dict get $line_y $bit]
-            vline m5 $x $y [expr {$yb + $channel + 0.5}] 0.5
-            paint_square via4 $x $y 0.1
-            set east [expr {$x + 0.5}]
-            if {![dict exists $w_of $bit] || $east > [dict get $w_of $bit]} {
-                dict set w_of $bit $east
+        # Metal4 slots: bias, then each bit's gate line with its plate line above it, then a
+        # VSS line, so no two plate lines are neighbours
+        set slot 0
+        set gate_y [dict create]
+        set line_y [dict create]
+        set bias_y [expr {$yb + 0.6}]
+        foreach bit $bits {
+            incr slot
+            dict set gate_y $bit [expr {$yb + 0.6 + 0.6 * $slot}]
+            if {$bit > 0} {
+                incr slot
+                dict set line_y $bit [expr {$yb + 0.6 + 0.6 * $slot}]
             }
         }
-
-        # switch pieces, each ending at its gate bus
-        tie p [expr {$x_vss - 0.3}] [expr {[dict get $gate_x 0] + 0.6}] [expr {$y0 - 0.55}]
-        foreach bit $bits {
-            set n [dict get $counts "$r,$bit"]
-            set fw [dict get $finger_width $bit]
-            set nf [expr {2 * $n}]
-            set x0 [expr {[dict get $gate_x $bit] - 0.75 - $nf * 0.51}]
-            set sw [mos n $x0 $y0 $fw 0.13 $nf]
-            extend_strips $sw 0 [expr {$y0 - 0.55}]
-            set bar_y [expr {[dict get $sw pad_y] + 0.65}]
-            drain_bar $sw $bar_y
-            set gx [dict get $sw pad_x]
-            set gy [dict get $sw pad_y]
-            paint_square via1 $gx $gy 0.1
-            paint_square m2 $gx $gy 0.2
-            paint_square via2 $gx $gy 0.1
-            set sx [lindex [dict get $sw strips] 1]
-            set ly [dict get $line_y $bit]
-            paint_square via2 $sx $bar_y 0.1
-            vline m3 $sx $ly $bar_y 0.15
-            paint_square via3 $sx $ly 0.1
-            dict set line_west "$r,$bit" [expr {$sx - 0.2}]
-            dict set plate_taps "$r,$bit" $ly
+        if {$slot < 7} {
+            set y [expr {$yb + 0.6 + 0.6 * ($slot + 1)}]
+            hline m4 $x_vss $x_east $y 0.1
+            via_stack $x_vss $y 3 4
         }
+        hline m4 $x_bias $x_east $bias_y 0.1
+        via_stack $x_bias $bias_y 3 4
 
-        # pull-up pieces packed along the well
-        tie n [expr {$x_p0 - 0.2}] [expr {$x_vdd - 1.0}] [expr {$y0 - 0.55}]
-        set x [expr {$x_p0 + 0.3}]
-        set bias_y {}
+        # lines run from their west buses to the bit's last unit in the row
         foreach bit $bits {
-            set n [dict get $counts "$r,$bit"]
-            set pl [dict get $pull_length $bit]
-            set pu [mos p $x $y0 0.15 $pl $n]
-            extend_strips $pu 0 [expr {$y0 - 0.55}]
-            set bar_y [expr {[dict get $pu pad_y] + 0.65}]
-            drain_bar $pu $bar_y
-            set bias_y [dict get $pu pad_y]
-            paint_square via1 [dict get $pu pad_x] $bias_y 0.1
-            set sx [lindex [dict get $pu strips] 1]
-            set ly [dict get $line_y $bit]
-            paint_square via2 $sx $bar_y 0.1
-            vline m3 $sx $ly $bar_y 0.15
-            paint_square via3 $sx $ly 0.1
-            set x [expr {[dict get $pu xend] + 0.5}]
-        }
-        hline m2 $x_bias [expr {$x - 0.5}] $bias_y 0.2
-        paint_square via2 $x_bias $bias_y 0.1
-
-        # row rails to the buses
-        via_stack $x_vss [expr {$y0 - 0.55}] 1 3
-        via_stack $x_vdd [expr {$y0 - 0.55}] 1 3
-        hline m1 [expr {$x_vdd - 1.2}] $x_vdd [expr {$y0 - 0.55}] 0.15
-
-        # plate lines from the west pieces to the last unit of each bit
-        foreach bit $bits {
-            set east 0
+            set first -1
+            set last -1
             for {set c 0} {$c < 7} {incr c} {
-                if {[lindex $pattern $r $c] == $bit} {
-                    set east [expr {$x_a + ($c + 1) * $pitch_x + $plate / 2.0 + 0.5}]
+                if {[lindex $row $c] == $bit} {
+                    if {$first < 0} {set first $c}
+                    set last $c
                 }
             }
-            set w [dict get $line_width $bit]
-            paint_rect m4 [dict get $line_west "$r,$bit"] [expr {[dict get $line_y $bit] - $w / 2.0}] \
-                $east [expr {[dict get $line_y $bit] + $w / 2.0}]
+            set east [expr {$x_a + ($last + 1) * $pitch_x}]
+            set y [dict get $gate_y $bit]
+            hline m4 [dict get $gate_x $bit] [expr {$east + 2.77}] $y 0.1
+            via_stack [dict get $gate_x $bit] $y 3 4
+            if {$bit < 1} continue
+            set y [dict get $line_y $bit]
+            if {[dict exists $plate_x $bit]} {
+                set west [dict get $plate_x $bit]
+                via_stack $west $y 3 4
+                dict lappend plate_ys $bit $y
+            } else {
+                set west [expr {$x_a + ($first + 1) * $pitch_x + 1.66}]
+            }
+            hline m4 $west [expr {$east + 1.66}] $y 0.1
+        }
+
+        for {set c 1} {$c < 8} {incr c} {
+            set bit [lindex $row [expr {$c - 1}]]
+            set xu [expr {$x_a + $c * $pitch_x}]
+
+            # switch, two fingers
+            set sw [mos n [expr {$xu + 1.0}] [expr {$yb + 1.0}] [dict get $finger_width $bit] 0.13 2]
+            extend_strips $sw 0 [expr {$yb + 0.45}]
+            set bar_y [expr {[dict get $sw pad_y] + 0.65}]
+            drain_bar $sw $bar_y
+            set drain_x [lindex [dict get $sw strips] 1]
+
+            # gate to its bit's line
+            set gx [dict get $sw pad_x]
+            set gy [dict get $sw pad_y]
+            set y [dict get $gate_y $bit]
+            paint_square via1 $gx $gy 0.1
+            vline m2 $gx $gy $y 0.15
+            via_stack $gx $y 2 4
+
+            # pull-up, one finger, gate to the bias line
+            set pu [mos p [expr {$xu + 3.5}] [expr {$yb + 4.5}] 0.15 [dict get $pull_length $bit] 1]
+            extend_strips $pu 0 [expr {$yb + 3.85}]
+            set pull_y [expr {[dict get $pu pad_y] + 0.65}]
+            drain_bar $pu $pull_y
+            set px [dict get $pu pad_x]
+            set py [dict get $pu pad_y]
+            paint_square via1 $px $py 0.1
+            vline m2 $px $py $bias_y 0.15
+            via_stack $px $bias_y 2 4
+
+            # drains to the plate line and up to the unit's Metal5 plate
+            set pull_x [lindex [dict get $pu strips] 1]
+            paint_square via2 $pull_x $pull_y 0.1
+            paint_square via2 $drain_x $pull_y 0.1
+            hline m3 $pull_x $drain_x $pull_y 0.2
+            set stack_y [expr {$yb + $stack_dy}]
+            set low $bar_y
+            if {[dict exists $line_y $bit]} {
+                set low [expr {min($low, [dict get $line_y $bit])}]
+                via_stack $drain_x [dict get $line_y $bit] 2 4
+            }
+            vline m2 $drain_x $low $stack_y 0.2
+            via_stack $drain_x $stack_y 2 5
+            vline m5 $drain_x $stack_y [expr {$yb + $channel + 0.5}] 0.5
         }
     }
 
-    # join each bit's rows on a Metal5 plate bus
-    foreach bit {5 4 3 2 1 0} {
-        set x [expr {[dict get $gate_x $bit] - 0.3}]
-        set ys {}
-        dict for {key y} $plate_taps {
-            lassign [split $key ,] r tap_bit
-            if {$tap_bit == $bit} {
-                lappend ys $y
-                paint_square via4 $x $y 0.1
-            }
-        }
+    # Join each bit's rows on a Metal3 bus west of the array, between VSS shields
+    set y_low [expr {$y_a + $pitch_y}]
+    set y_high [expr {$y_a + 9 * $pitch_y + 0.6}]
+    foreach x $shield_x {
+        vline m3 $x $y_low $y_high 0.1
+    }
+    dict for {bit ys} $plate_ys {
         set ys [lsort -real $ys]
-        vline m5 $x [lindex $ys 0] [lindex $ys end] 0.5
+        vline m3 [dict get $plate_x $bit] [lindex $ys 0] [lindex $ys end] 0.1
     }
 
     # Vertical buses
-    set bus_top [expr {$y_a + 9 * $pitch_y + 9.5}]
+    set bus_top [expr {$y_a + 9 * $pitch_y + $stack_dy}]
     foreach bit {5 4 3 2 1 0} {
         vline m3 [dict get $gate_x $bit] $p_bar $bus_top 0.15
     }
