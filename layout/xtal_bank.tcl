@@ -2,7 +2,7 @@
 
 namespace eval xtal_bank {
     variable unit 7.955
-    variable pitch_x 9.8
+    variable pitch_x 9.9
     variable pitch_y 16.155
     variable channel 7.0
 
@@ -447,6 +447,12 @@ proc xtal_bank::draw {} {
     }
     foreach x [list [expr {$x_a + $plate / 2.0 + 2.0}] [expr {$x_last - $plate / 2.0 - 2.0}]] {
         vline m5 $x [expr {$y_a + $channel + 1}] [expr {$y_a + 10 * $pitch_y + $channel + 1}] 0.5
+    }
+
+    # VSS shield in every column gap, so no two plates face each other
+    for {set c 1} {$c < 9} {incr c} {
+        set x [expr {round(($x_a + $c * $pitch_x - ($pitch_x - $plate) / 2.0) * 200.0) / 200.0}]
+        vline m5 $x [expr {$y_a + $channel + 1}] [expr {$y_a + 10 * $pitch_y + $channel + 1}] 0.105
     }
 
     # NODE sheet over the active units
