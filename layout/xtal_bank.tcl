@@ -455,6 +455,11 @@ proc xtal_bank::draw {} {
         vline m5 $x [expr {$y_a + $channel + 1}] [expr {$y_a + 10 * $pitch_y + $channel + 1}] 0.105
     }
 
+    # VSS shield along the foot of every channel, between the plate lines and the row below
+    for {set rr 1} {$rr < 11} {incr rr} {
+        hline m5 $x_a $x_last [expr {$y_a + $rr * $pitch_y + 0.45}] 0.15
+    }
+
     # NODE sheet over the active units
     set x1 [expr {$x_a + $pitch_x + 0.8}]
     set x2 [expr {$x_a + 7 * $pitch_x + 0.4 + $unit}]
