@@ -3,8 +3,8 @@
 namespace eval xtal_bank {
     variable unit 7.955
     variable pitch_x 9.9
-    variable pitch_y 16.155
-    variable channel 7.0
+    variable pitch_y 20.355
+    variable channel 11.2
 
     # Bit of each array unit, west to east, south row first; every row is a palindrome
     # and row r equals row 8-r, so every bit has its centroid on the centre unit
@@ -474,7 +474,7 @@ proc xtal_bank::draw {} {
     set spine_x [expr {$x_edge - 1.5}]
 
     # Draw each unit's own switch and pull-up in the channel below it
-    set stack_dy 6.3
+    set stack_dy 10.5
     set x_east [expr {$x_a + 8 * $pitch_x - 0.3}]
     set plate_x [dict create]
     set shield_x {}
@@ -498,25 +498,27 @@ proc xtal_bank::draw {} {
             via_stack $x [expr {$yb + 0.45}] 1 3
         }
 
-        # Metal4 slots: bias, then each bit's gate line with its plate line above it, then a
-        # VSS line, so no two plate lines are neighbours
-        set slot 0
+        # Metal4 lines: bias and the gate lines over the devices, then the plate lines
+        # above them, each between two VSS lines
         set gate_y [dict create]
         set line_y [dict create]
         set bias_y [expr {$yb + 0.6}]
+        set slot 0
         foreach bit $bits {
             incr slot
             dict set gate_y $bit [expr {$yb + 0.6 + 0.6 * $slot}]
-            if {$bit > 0} {
-                incr slot
-                dict set line_y $bit [expr {$yb + 0.6 + 0.6 * $slot}]
-            }
         }
-        if {$slot < 7} {
-            set y [expr {$yb + 0.6 + 0.6 * ($slot + 1)}]
+        set y [expr {$yb + 6.3}]
+        foreach bit $bits {
+            if {$bit == 0} continue
             hline m4 $x_vss $x_east $y 0.1
             via_stack $x_vss $y 3 4
+            set y [expr {$y + 0.6}]
+            dict set line_y $bit $y
+            set y [expr {$y + 0.6}]
         }
+        hline m4 $x_vss $x_east $y 0.1
+        via_stack $x_vss $y 3 4
         hline m4 $x_bias $x_east $bias_y 0.1
         via_stack $x_bias $bias_y 3 4
 
@@ -590,6 +592,21 @@ proc xtal_bank::draw {} {
             vline m2 $drain_x $low $stack_y 0.2
             via_stack $drain_x $stack_y 2 5
             vline m5 $drain_x $stack_y [expr {$yb + $channel + 0.5}] 0.5
+        }
+    }
+
+    # Hold BIAS on a Metal3 sheet over a VSS Metal2 sheet west of the array. The plates
+    # couple into BIAS through the pull-ups, and a stiffer BIAS keeps the bits independent.
+    set sheet_x1 [expr {$x_bias + 1.0}]
+    set sheet_x2 [expr {$x_vdd - 8.0}]
+    set sheet_y1 [expr {$y_a + $pitch_y + 1.0}]
+    set sheet_y2 [expr {$y_a + 9 * $pitch_y + 4.0}]
+    paint_rect m3 [expr {$x_bias - 0.2}] [expr {$sheet_y1 - 0.6}] $sheet_x2 $sheet_y2
+    paint_rect m2 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
+    for {set rr 2} {$rr < 10} {incr rr} {
+        set y [expr {$y_a + $rr * $pitch_y + 0.45}]
+        for {set x [expr {$sheet_x1 + 1.0}]} {$x < $sheet_x2 - 1.0} {set x [expr {$x + 4.0}]} {
+            paint_square via1 $x $y 0.1
         }
     }
 

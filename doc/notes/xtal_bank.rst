@@ -46,3 +46,28 @@ crests sit on the old DC level before the base bias, through Rf, catches up. The
 clamp bench's re-enable case peaks at 1.37 V at slow, 1.30 V at tt (1.03 V before
 the hold) and 1.12 V at fast, under the 1.5 V limit. Releasing the bits slowly over tens of
 microseconds would remove this, at the cost of a slower and less sharp driver.
+
+Drawn bank
+----------
+
+Every active unit has its own two-finger switch and one-finger pull-up in the channel below it, with the drains stacked straight up to the unit's Metal5 plate, so the local plate wiring is the same for every unit. The units of a bit are joined by Metal4 plate lines in a band above the devices, each between two VSS lines, and the rows of bits 2 to 5 meet on Metal3 buses west of the array between VSS shields. The gate and bias lines run below the plate band over the devices. A VSS Metal5 strip sits in every column gap and along the foot of every channel, so no plate faces another. BIAS is held by a Metal3 sheet over a VSS Metal2 sheet west of the array.
+
+The table gives the wiring capacitance of each XIN bank plate in the extracted core (`signoff extract signoff/xtal_core.toml xtal_core`). The residue is everything on the plate except XIN, per unit, and includes the coupling to other plates.
+
+===  ======================  ======================  ===================  ===================
+Bit  Residue, first drawing  Residue, unit switches  Other plates, first  Other plates, now
+===  ======================  ======================  ===================  ===================
+0    18.6 fF                 8.5 fF                  11.9 fF              0.10 fF
+1    14.9 fF                 11.1 fF                 23.4 fF              0.20 fF
+2    13.3 fF                 18.3 fF                 33.2 fF              0.59 fF
+3    18.0 fF                 19.1 fF                 108 fF               1.07 fF
+4    12.2 fF                 16.1 fF                 123 fF               1.65 fF
+5    7.2 fF                  13.6 fF                 81.2 fF              1.01 fF
+===  ======================  ======================  ===================  ===================
+
+Open failures
+~~~~~~~~~~~~~
+
+The pulling bench at tt on the extracted core (`signoff sim signoff/xtal.toml pulling --corner tt --samples 0`) stops at its superposition check, with code 63 off by -0.064 ppm against the 0.05 ppm allowed (code 31 is within -0.045 ppm). Coupling between plates fell from 53 fF to under 1 fF a pair while the error went from -0.645 ppm to -0.064 ppm, and cutting the plate to gate-line coupling from 74 fF to 3 fF did not move it, so the remaining error is not yet explained.
+
+The residue is still 9 to 20 % of a unit and is not proportional to the unit count. Bits 2 and 3 carry the longest plate lines per unit and the highest residue. The VSS shields and lines add most of it.
