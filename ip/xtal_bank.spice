@@ -2,9 +2,10 @@
 .subckt xtal_bank NODE T0 T1 T2 T3 T4 T5 EN VDDD VSS
 
 * fixed load
-* This one value sets C(0). At 46.8 um the whole node is 5.1 pF at code 0 (tt), and each
-* micron on a side moves C(0) by about 0.14 pF.
-XFIXED NODE VSS cap_cmim w=46.8u l=46.8u
+* This one value sets C(0), about 5.1 pF at code 0 (tt) for the whole node. The drawn
+* bank's off plates and wiring add about 1 pF, so it is 39.2 um rather than the 46.8 um
+* that the schematic alone needs. Each micron on a side moves C(0) by about 0.12 pF.
+XFIXED NODE VSS cap_cmim w=39.2u l=39.2u
 
 * off-plate bias
 * The off switches leak up to 3 nA/um at 105 C. No resistor that keeps the node loss

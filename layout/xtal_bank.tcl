@@ -418,9 +418,11 @@ proc xtal_bank::draw {} {
     set x_vdd [expr {$x_p0 + 25.0}]
     set x_a [expr {$x_vdd + 1.5}]
     set y_caps 10.5
-    set fixed_size 46.8
+    # the fixed cap sits east in a 46.8 um room, so nothing else moves with its size
+    set fixed_room 46.8
+    set fixed_size 39.2
     set hold_size 28.0
-    set y_a [expr {$y_caps + $fixed_size + 4.0}]
+    set y_a [expr {$y_caps + $fixed_room + 4.0}]
 
     set top [expr {$y_a + 11 * $pitch_y}]
 
@@ -640,7 +642,7 @@ proc xtal_bank::draw {} {
     set fx [expr {$x_last - $fixed_size - 1.2}]
     set fy $y_caps
     mim_unit $fx $fy $fixed_size
-    set hx [expr {$fx - $hold_size - 1.2 - 3.0}]
+    set hx [expr {$x_last - $fixed_room - 1.2 - $hold_size - 1.2 - 3.0}]
     mim_unit $hx $fy $hold_size
     paint_rect m5 [expr {$hx + $hold_size}] $fy [expr {$fx + 1.0}] [expr {$fy + 4.0}]
     vline m5 [expr {$x_last - 5.0}] [expr {$fy + $fixed_size}] [expr {$y_a + $channel + 1}] 1.0
