@@ -7,7 +7,7 @@ BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/xtal_core.gds
 
-.PHONY: setup test unit signoff main pending rm20 crossings layout rules plot $(BENCHES)
+.PHONY: setup test unit signoff main pending rm20 crossings gds layout rules plot $(BENCHES)
 
 setup: .venv/.ready
 
@@ -31,19 +31,25 @@ signoff: setup
 	done; \
 	exit $$status
 
-# Draw the core with Magic, then add the rhigh layers that Magic leaves out
-layout: setup
+# Draw the core with Magic and add the rhigh layers that Magic leaves out
+gds: setup
 	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/xtal_core.tcl < /dev/null
 	test -f $(CORE_GDS)
 	$(PYTHON) layout/rhigh_layers.py $(CORE_GDS)
 
+# Extract the core and merge its parallel fingers into the netlist that the benches simulate
+layout: gds
+	rm -f build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice
+	signoff extract layout/extract.toml xtal_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice
+
 # Measure the latch-up tie distance and the wide-metal spacing on the drawn core
-rules: layout
+rules: gds
 	$(PYTHON) layout/check_rules.py $(CORE_GDS) xtal_core
 
 # Draw the core's picture for the documents
-plot: layout
+plot: gds
 	$(PYTHON) layout/plot.py $(CORE_GDS) doc/xtal_core.png
 
 pending:
