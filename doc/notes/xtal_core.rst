@@ -14,17 +14,31 @@ The picture is drawn from the GDS by layout/plot.py (``make plot``).
 Building and checking
 ---------------------
 
-``make layout`` runs Magic headless and then layout/rhigh_layers.py, which adds
+``make gds`` runs Magic headless and then layout/rhigh_layers.py, which adds
 the EXTBlock (111/0) and nSD (7/0) layers that Magic leaves out of every rhigh
-cell. ``make test`` builds the layout before it runs sign-off. While you work on the
-layout, these are the short checks:
+cell. ``make layout`` then extracts the core with Magic (``signoff extract
+layout/extract.toml xtal_core``) and merges its parallel fingers with
+layout/merge_parallel.py into build/extracted/xtal_core_merged.spice, which both
+sign-off configurations simulate as the extracted core. ``make rules`` measures the
+latch-up tie distance (LU.b) and the wide-metal spacing rules on the GDS with
+layout/check_rules.py. ``make test`` runs all three before sign-off. While you work
+on the layout, these are the short checks:
 
 .. code-block:: sh
 
-   make layout
+   make layout rules
    signoff run signoff/xtal_core.toml --only drc,lvs
-   signoff extract signoff/xtal_core.toml xtal_core
    signoff sim signoff/xtal_core.toml zc --corner tt
+
+Magic extracts every finger of the bank's switches and pull-ups as a device of its
+own, 517 MOS devices in all. Simulated finger by finger, the whole oscillator ran
+about twice as slowly as its schematic. The merge joins fingers that share model,
+length, gate, bulk and the pair of source and drain, summing width, junction areas
+and perimeters and counting the fingers as ng, as the schematic writes them. It
+leaves 126 devices and every wiring capacitor, and drops the dummy units whose
+plates are both on VSS. At tt the pulling figures moved by at most 0.5 ppm against
+the unmerged netlist (-54.08 against -53.87 ppm at code 63), because the kit's model
+counts gate-edge junction perimeter per finger differently when ng is given.
 
 The npn13G2 cells are taken from the kit's sg13g2_pr.gds after
 ``gds readonly true``, because Magic's own npn generator gives GDS that the DRC deck
@@ -79,31 +93,44 @@ Extracted wiring capacitance
 ----------------------------
 
 The figures below are Magic's wiring capacitance (Cw elements) in
-build/extracted/xtal_core.spice, written by
-``signoff extract signoff/xtal_core.toml xtal_core`` on the extracted layout.
-The schematic estimates are the cparasitic loads of ip/xtal_osc.spice before the
-core was drawn.
+build/extracted/xtal_core.spice, written by ``make layout``. The schematic
+estimates are the cparasitic loads of ip/xtal_osc.spice before the core was drawn.
 
 ==============================  ==================  ===================
 Capacitance                     Extracted layout    Schematic estimate
 ==============================  ==================  ===================
-XIN to VSS                      84.1 fF             60 fF
-XOUT to VSS                     88.8 fF             60 fF
+XIN to VSS                      207.9 fF            60 fF
+XOUT to VSS                     212.6 fF            60 fF
 XIN to XOUT                     0.018 fF            10 fF
-XIN to its bank's plates        137.3 fF            none
-XOUT to its bank's plates       137.3 fF            none
+XIN to its bank's plates        108.4 fF            none
+XOUT to its bank's plates       108.4 fF            none
 IOUT, all                       9.1 fF              15 fF
 ICLAMP, all                     33.6 fF             10 fF
 ENA, all                        8.4 fF              20 fF
 ENAB, all                       22.9 fF             20 fF
 ==============================  ==================  ===================
 
-The core's own trunks and stubs, drawn with the banks left out, give 28.0 fF on XIN
-and 39.4 fF on XOUT. The rest of the node capacitance to VSS and all of the
-capacitance to the plates is bank wiring. The plate capacitance is about 2 to 3 %
-of each bit and switches with it, so it moves the bit weights rather than the fixed
-load. XIN to XOUT stays far inside the 0.1 pF that the Budgets section of the
-architecture allows.
+The core's own trunks and stubs give 28.0 fF on XIN and 39.4 fF on XOUT. The rest
+is bank wiring, and the bank notes list it bit by bit. XIN to XOUT stays far inside
+the 0.1 pF that the Budgets section of the architecture allows.
+
+The pulling bench's network run gives C1, C2 and C3 at tt (``signoff sim
+signoff/xtal.toml pulling --corner tt --samples 0``, with ``--schematic`` for the
+schematic column). The schematic column is the bank's schematic alone, whose fixed
+capacitor is sized for the drawn bank, so the difference is what the layout adds.
+
+=====  ================  ================  ================  ================
+Code   C1 extracted      C1 schematic      C2 extracted      C2 schematic
+=====  ================  ================  ================  ================
+0      5.068 pF          4.036 pF          5.129 pF          4.092 pF
+32     7.791 pF          7.075 pF          7.852 pF          7.130 pF
+63     10.370 pF         10.017 pF         10.431 pF         10.073 pF
+=====  ================  ================  ================  ================
+
+C3 is 3.202 pF at every code in both, so the wiring adds no capacitance across the
+crystal that the network run resolves. The layout adds 1.03 pF to each node at code
+0 and 0.35 pF at code 63, because an off bit keeps part of its capacitance through
+its plate wiring and switch.
 
 Negative resistance of the extracted core
 ------------------------------------------
@@ -112,50 +139,33 @@ Negative resistance of the extracted core
 extracted core alone. The deck feeds IOUT and ICLAMP from the schematic of xtal_dac,
 loads IDET with a diode of the detector's input size and keeps the crystal board of
 the whole-oscillator benches. The detector and squarer inputs are not on XIN here,
-so these figures are higher than those of the whole oscillator.
+so these figures are higher than those of the whole oscillator. The run of
+2026-12-25 on commit 6b6fe37 gave:
 
-========  ===============  ================  ====================
-Corner    Code 0           Code 63           Clamp Vds, full bias
-========  ===============  ================  ====================
-tt        454.3 ohm        406.4 ohm         10.3 mV
-slow      473.9 ohm        369.9 ohm         5.4 mV
-fast      427.1 ohm        440.1 ohm         21.5 mV
-========  ===============  ================  ====================
-
-The schematic of the same deck gives 429.7 and 413.7 ohm at tt.
+========  ===============  ================
+Row       Worst            Range over tt, slow, fast
+========  ===============  ================
+Code 0    410.2 ohm (fast) 410.2 to 453.0 ohm
+Code 63   399.8 ohm (slow) 399.8 to 463.0 ohm
+========  ===============  ================
 
 Whole oscillator on the extracted core
 --------------------------------------
 
-With the layout key of xtal_core in signoff/xtal.toml, every whole-oscillator bench
-simulates the flat extracted core, both banks included, and ip/xtal_osc.spice keeps
-only the estimated load on IDET. Inner nets of the core then carry their flattened
-names, so the bank's MSB plate on XOUT is ``xosc.xcore.xbank2_plate5``.
+With the layout and extracted keys of xtal_core in signoff/xtal.toml, every
+whole-oscillator bench simulates the extracted core, both banks included, and
+ip/xtal_osc.spice keeps only the estimated load on IDET. Inner nets of the core then
+carry their flattened names, so the bank's MSB plate on XOUT is
+``xosc.xcore.xbank2_plate5``.
 
-The pulling bench was run at tt on this layout with ``signoff sim signoff/xtal.toml
-pulling --corner tt``, extracted layout for the core and schematics for the rest.
-
-==================  ==================  =====================  ==========
-Figure              Matched             Two mismatch samples   Limit
-==================  ==================  =====================  ==========
-Code 63 (low)       -53.84 ppm          -53.25, -53.24 ppm     at most -50
-Code 0 (high)       +86.76 ppm          +85.59, +85.59 ppm     at least +50
-Largest step        4.582 ppm           4.503, 4.512 ppm       at most 4
-Smallest step       0.821 ppm           0.803, 0.809 ppm       at least 0
-==================  ==================  =====================  ==========
-
-The mismatch samples were run before the estimated core loads were removed from
-ip/xtal_osc.spice, so they carry 130 fF more on each node than the matched run. Their
-figures differ from a matched run of the same netlist (4.519 ppm largest step) by
-the few thousandths of a ppm that unit cap_cmim mismatch gives, which shows that the
-samples reach the extracted banks. The bench accepts no single sample, so two were
-run.
-
-The largest step is from code 7 to 8 and the smallest from code 55 to 56, so bit 3
-of the drawn bank is heavy against bits 0 to 2. Each plate line of the bank also
-couples 2 to 3 % of its bit's capacitance to the node. The largest-step row is
-missed on the extracted layout and is not met until the bank is mended. A matched
-pulling run on the extracted core takes about 8 minutes of CPU at tt.
+Before the layout was finished, a draft with the first bank drawing was checked with
+``signoff validate`` on both configurations and with two mismatch samples of the
+pulling bench at tt (the bench takes no single sample). Their figures (-53.25 and
+-53.24 ppm at code 63, 4.503 and 4.512 ppm largest step) differed from a matched run
+of the same netlist (4.519 ppm) by the few thousandths of a ppm that unit cap_cmim
+mismatch gives, which shows that the samples reach the extracted banks. That draft
+missed the largest-step row at code 7 to 8, because plate lines of different bits ran
+side by side. The bank notes give the cause and the fix.
 
 Layout failures
 ---------------
@@ -203,4 +213,4 @@ Planted fault
 
 tests/faults/clamp_gate_trunk.patch wires the series clamp's gate to the ENAB trunk,
 which runs beside its own ICLAMP trunk. The [[fault]] of signoff/xtal_core.toml
-rebuilds the GDS with ``make layout`` and expects LVS to fail.
+rebuilds the GDS with ``make gds`` and expects LVS to fail.
