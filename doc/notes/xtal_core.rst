@@ -167,6 +167,23 @@ mismatch gives, which shows that the samples reach the extracted banks. That dra
 missed the largest-step row at code 7 to 8, because plate lines of different bits ran
 side by side. The bank notes give the cause and the fix.
 
+Re-enable while the crystal rings
+---------------------------------
+
+When EN falls during full-bias drive and rises again a few microseconds later, the
+crystal still rings with most of its energy. In the first cut the base restarted
+from 0 V through the 580 kohm Rf, so the npn stayed off for several microseconds. The
+series clamp can source current but cannot sink it, so it clamped the collector's
+troughs while the ringing arm lifted its crests. Each cycle ratcheted the collector
+higher, to the clamp level plus twice the ring (1.6 V in the clamp bench).
+
+The core now holds XOUT low and precharges XIN from the gate stack's npn diode for
+about 2 us after ENA rises. An rhigh and cmim delay (XRD and XCD) sets the hold, and
+an inverter drives the two holding devices (XPH and XPP). When XOUT is released the
+npn already conducts and sinks the ring. The clamp bench disables at 15 us with the
+crystal ringing from full-bias drive and enables again at 20 us. Its collector peak is
+held below 1.5 V by the specification's collector row at every corner.
+
 Layout failures
 ---------------
 
