@@ -33,12 +33,19 @@ clock come from the chip.
 
 | Block | File | Contents |
 |---|---|---|
-| xtal_core | ip/xtal_core.spice | npn13G2 in common emitter, rhigh feedback resistor, sg13_hv NMOS series clamp held in triode by its gate stack, pull-downs and the enable sequence |
+| xtal_core | ip/xtal_core.spice | npn13G2 in common emitter, rhigh feedback resistor, sg13_hv NMOS series clamp held in triode by its gate stack, pull-downs, the enable sequence and both trim banks; the drawn cell |
 | xtal_bank | ip/xtal_bank.spice | fixed cap_cmim and six binary cap_cmim bits (LSB 0.095 pF) with sg13_lv switches, drivers and a leakage-tracking plate bias |
 | xtal_dac | ip/xtal_dac.spice | 5-bit cascoded sg13_hv PMOS DAC from IBIAS, level shifters, clamp and detector bias outputs; EN cuts IOUT and ICLAMP at once |
 | xtal_detector | ip/xtal_detector.spice | AC-coupled npn follower peak detector, replica, offset stack, hysteresis comparator and enable blanking |
 | xtal_squarer | ip/xtal_squarer.spice | cap_cmim coupling, self-biased inverter with a replica, gain stage and buffer into VDDD |
-| xtal_osc | ip/xtal_osc.spice | the five blocks with estimated wire loads, included by the benches |
+| xtal_osc | ip/xtal_osc.spice | the four top blocks and the estimated load on IDET, included by the benches |
+
+The core is drawn as one cell with both banks by layout/xtal_core.tcl, a Magic
+script that sources layout/xtal_bank.tcl. Every bench of the whole oscillator
+simulates its extracted netlist. The picture below is drawn from the GDS by
+layout/plot.py (`make plot`).
+
+![Drawn core](doc/xtal_core.png)
 
 The successive-approximation search logic is not built yet. Its sequence is
 modelled in model/search.py, which the search, power and main benches run.
@@ -81,8 +88,9 @@ layout and the model bench are not built yet.
 
 ## Use
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, GNU
-make and `patch`. The sign-off tool `signoff` must be installed. It is the project's
+You need ngspice 45 with OSDI, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`,
+Python 3.11, GNU make and `patch`. The Python packages, KLayout's module among them,
+come from requirements.txt into .venv. The sign-off tool `signoff` must be installed. It is the project's
 sign-off: only a last line of SIGNOFF PASS is signed off. While rows stay on
 signoff/pending, `signoff run` ends in SIGNOFF OPEN.
 
@@ -91,12 +99,17 @@ search's result) at the typical corner:
 
     make main
 
-Set up and run every test, then `signoff run` on every configuration in signoff/:
+Set up and run every test, draw and extract the core, measure its layout rules, then
+run `signoff run` on every configuration in signoff/ (the whole oscillator and the
+drawn core):
 
     make test
 
 `make BENCH CORNER=slow` runs one bench at one corner, for example `make clamp
-CORNER=fast`. `make rm20` runs the search with a 20 ohm crystal.
+CORNER=fast`. `make layout` draws and extracts the core, `make rules` measures the
+latch-up and wide-metal rules on it, and `make plot` draws its picture. `make rm20`
+runs the search with a 20 ohm crystal, and `make crossings` runs each block's shortest
+bench at the crossings of the operating ranges. Neither is part of `make test`.
 
 ## Layout of the repository
 
@@ -105,6 +118,8 @@ CORNER=fast`. `make rm20` runs the search with a 20 ohm crystal.
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
 | benches/ | plain ngspice benches, the crystal and board model |
 | model/ | the Python model and the command benches that call it |
-| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
-| tests/ | unit tests of the model and the measurements, and the planted faults |
-| doc/ | design review and design notes |
+| layout/ | the Magic scripts of the drawn core and its bank, the GDS and netlist steps after Magic, the own rule check, and the picture script |
+| signoff/ | the two sign-off configurations, their copies of the locked limits, and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| tests/ | unit tests of the model, the measurements and the layout scripts, and the planted faults |
+| doc/ | design review, design notes and the layout picture |
