@@ -11,16 +11,21 @@ from . import circuit, spice
 
 
 _START_POINTS = {}
+# At 105 C no start point let Newton converge, and gmin stepping from the nodesets
+# took about four times as long as from the solver's own guess.
+START_POINT_MAX_TEMP = 85.0
 
 
 def start_point(point, name):
     """Operating point of one (code, trim) point as .nodeset lines, once a bias code.
 
     Started from the solver's own guess, each operating point of the whole oscillator
-    falls back to gmin stepping and takes about 1.5 s. From these voltages the next
-    ones converge in a few Newton steps to the same answer. The trim code moves no DC
-    node but the switch gates and plates, so one run serves every trim code.
+    falls back to gmin stepping and takes about 1.5 s at tt. From these voltages the
+    next ones converge in a few Newton steps to the same answer. The trim code moves no
+    DC node but the switch gates and plates, so one run serves every trim code.
     """
+    if spice.corner_param("temp") > START_POINT_MAX_TEMP:
+        return ""
     code = point[0]
     if code not in _START_POINTS:
         body = circuit.oscillator(*point) + "\n.control\nop\nprint all\n.endc"

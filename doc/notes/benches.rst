@@ -48,6 +48,9 @@ operating points of its .ac runs from them with .nodeset. They then converge in 
 Newton steps to the same impedances, equal to every printed digit. The start point
 serves one bias code. The locus bench sweeps the bias code, and there a start point
 from zero bias made each operating point several times slower, so it runs without one.
+At 105 C no start point lets Newton converge, and gmin stepping from the nodesets
+took about four times as long as from the solver's own guess (15.5 against 4 s an
+operating point on the extracted core at fast), so runs above 85 C go without one.
 
 The pulling bench ran 64 trim codes, each with two .ac runs. Each bank is a one-port at
 its node whose bits are parallel branches set by their own switches, so the network's
