@@ -12,20 +12,22 @@ FREQUENCY = 24e6
 BASE_DC = 0.8
 SOURCE_OHM = 2e3
 LOW_MV = 60.0
-HIGH_MV = 110.0
+START_MV = 70.0
+RATE_MV_PER_US = 0.625
 
-# Amplitude schedule in us: the detector settles at LOW_MV, then the amplitude
-# ramps up to HIGH_MV and back.
-SETTLE_US = 20.0
-RAMP_US = 80.0
-END_US = SETTLE_US + 2 * RAMP_US
+# Envelope schedule in us. The detector settles at LOW_MV through its blanking,
+# rises to START_MV, and from START_US ramps up at RATE_MV_PER_US until AMPHI
+# rises and then down at the same rate until AMPHI falls. END_US covers a trip
+# near 100 mV.
+SETTLE_US = 12.0
+START_US = 22.0
+FADE_US = 2.0
+END_US = 80.0
 POWER_US = 5.0
 
 
 def deck(vdd, vddd, ibias):
     """Deck body that ramps the base amplitude through the threshold and back."""
-    ramp = "0 0 5u 0 6u {low}m {settle}u {low}m {top}u {high}m {end}u {low}m".format(
-        low=LOW_MV, high=HIGH_MV, settle=SETTLE_US, top=SETTLE_US + RAMP_US, end=END_US)
     return """
 .include {stdcells}
 
@@ -42,26 +44,45 @@ Rdet bias idet 10meg
 Vena enable 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 Rena enable ena 1k
 
-* base with the core's DC and a slow 24 MHz envelope
+* latch the first rise of AMPHI after blanking
+Bturn 0 turn i = (time > {start} && v(amphi) > {half}) ? 1e-3 : 0
+Cturn turn 0 1n
+Rturn turn 0 1g
+
+* count time from the release after it
+Bdone 0 done i = (v(turn) > 0.5 && v(amphi) < {half}) ? 1e-3 : 0
+Cdone done 0 1n
+Rdone done 0 1g
+
+* ramp the envelope up until the trip, then down
+Vlead lead 0 pwl(0 0 5u 0 6u {low}m {settle}u {low}m {start} {start_mv}m)
+Bslope 0 slope i = time > {start} ? (v(turn) > 0.5 ? -{rate} : {rate}) : 0
+Cslope slope 0 1u
+Rslope slope 0 1g
+
+* fade the envelope out once the release is read
+Bamp amp 0 v = (v(lead) + v(slope)) * min(1, max(0, {fade} + 1 - v(done)))
+
+* base with the core's DC and a 24 MHz carrier
 Vdc dc 0 pwl(0 0 1u 0 3u {base_dc})
-Vamp amp 0 pwl({ramp})
 Bbase source 0 v = v(dc) + v(amp)*sin(2*pi*{frequency}*time)
 Rbase source xin {source_ohm}
 
 X1 xin idet ena amphi vdda vddd 0 xtal_detector
 Xload load amphi vddd 0 sg13g2_inv_1
 
-.tran 100n {end}u 0 2n
+.tran 100n {end}u 0 4n
 .control
 option method=gear reltol=1e-4
 save v(amp) v(amphi) i(Vdda) i(Vddd)
 run
-linearize v(amp) v(amphi) i(Vdda) i(Vddd)
 {wrdata}wrdata {table} v(amp) v(amphi) i(Vdda) i(Vddd)
 .endc
-""".format(vdd=vdd, vddd=vddd, ibias=ibias, base_dc=BASE_DC, ramp=ramp,
-           frequency=FREQUENCY, source_ohm=SOURCE_OHM, end=END_US,
-           wrdata=WRDATA, table=TABLE, stdcells=stdcells())
+""".format(vdd=vdd, vddd=vddd, ibias=ibias, base_dc=BASE_DC, half=vddd / 2,
+           low=LOW_MV, start_mv=START_MV, settle=SETTLE_US, start="%g" % (1e-6 * START_US),
+           rate="%g" % (1e-3 * RATE_MV_PER_US), fade=FADE_US, frequency=FREQUENCY,
+           source_ohm=SOURCE_OHM, end=END_US, wrdata=WRDATA, table=TABLE,
+           stdcells=stdcells())
 
 
 def crossing(x, y, level, index):
