@@ -43,7 +43,7 @@ XQD14 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD15 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD16 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
-XMSD hold IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, for matching
+XMSD hold IDET VSS VSS sg13_hv_nmos w=8u l=32u $ unit ratio at 64 times the area, for matching
 
 * lower the hold node while AMPHI is low
 XMSW hold amphib hyst VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum switch
@@ -69,24 +69,25 @@ XQR14 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD14
 XQR15 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD15
 XQR16 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD16
 XCHR ref VSS cap_cmim w=50u l=50u $ matches XCH
-XMSR ref IDET VSS VSS sg13_hv_nmos w=4u l=16u $ matches XMSD
+XMSR ref IDET VSS VSS sg13_hv_nmos w=8u l=32u $ matches XMSD
 
 * tie hold to the reference until the equalizer releases
 XMEQ hold notready ref VSS sg13_hv_nmos w=0.5u l=4u $ long L limits the follower current at the enable step
 
 * filter the carrier ripple
-XRF hold holdf VSS rhigh w=0.5u l=34u b=9 $ 1.1 Mohm
+XRF hold holdf VSS rhigh w=0.5u l=17u b=9 $ 0.54 Mohm
 XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, 290 kHz pole
 
 * compare, first stage
-XMT tail pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, for delay on a slow ramp
-XM1 mirror ref tail tail sg13_hv_pmos w=16u l=4u ng=2 $ large area against Vth mismatch
-XM2 o1 holdf tail tail sg13_hv_pmos w=16u l=4u ng=2 $ matches XM1
-XM3 mirror mirror VSS VSS sg13_hv_nmos w=4u l=16u $ 64 um2, its mismatch reaches the input almost whole
-XM4 o1 mirror VSS VSS sg13_hv_nmos w=4u l=16u $ matches XM3
+XMT tail pbias VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ four units, for delay on a slow ramp
+XM1 mirror ref tail tail sg13_hv_pmos w=32u l=8u ng=4 $ 256 um2 against Vth mismatch
+XM2 o1 holdf tail tail sg13_hv_pmos w=32u l=8u ng=4 $ matches XM1
+XM3 mirror mirror VSS VSS sg13_hv_nmos w=8u l=32u $ 256 um2, its mismatch reaches the input at half weight
+XM4 o1 mirror VSS VSS sg13_hv_nmos w=8u l=32u $ matches XM3
+XRL o1 mirror VSS rhigh w=0.5u l=84u b=9 $ 2.5 Mohm
 
 * compare, second stage
-XM5 x o1 VSS VSS sg13_hv_nmos w=0.5u l=2u $ XM4 density, small gate load on o1
+XM5 x o1 VSS VSS sg13_hv_nmos w=0.5u l=4u $ XM4 density, small gate load on o1
 XMP5 x pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ unit load
 
 * time the blanking after ENA rises
