@@ -3,14 +3,14 @@
 
 * mirror IDET into 0.5 uA units
 XMN0 IDET IDET VSS VSS sg13_hv_nmos w=20u l=4u ng=20 $ 20 unit fingers, pin at 0.73 to 0.85 V
-XMN1 pbias IDET VSS VSS sg13_hv_nmos w=1u l=4u $ unit, long L for matching
+XMN1 pbias IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, sets the stack current
 XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matching
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR3 vbr vbm VSS rhigh w=1u l=4.12u $ 7.6 kohm at 1 um width for matching, PTAT part of the offset (8 mV at tt)
-XR2 vbm vbd VSS rhigh w=1u l=30.1u $ 53 kohm at 1 um width, against R1, Vbe part of the offset (23 mV at tt)
-XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe, 1 um wide as R2
+XR3 vbr vbm VSS rhigh w=2u l=8.4u $ 7.6 kohm at 2 um width for matching, PTAT part of the offset
+XR2 vbm vbd VSS rhigh w=2u l=63.4u $ 53 kohm at 2 um width, against R1, Vbe part of the offset
+XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
 XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
 
@@ -82,12 +82,12 @@ XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, 290 kHz pole
 XMT tail pbias VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ four units, for delay on a slow ramp
 XM1 mirror ref tail tail sg13_hv_pmos w=32u l=8u ng=4 $ 256 um2 against Vth mismatch
 XM2 o1 holdf tail tail sg13_hv_pmos w=32u l=8u ng=4 $ matches XM1
-XM3 mirror mirror VSS VSS sg13_hv_nmos w=8u l=32u $ 256 um2, its mismatch reaches the input at half weight
-XM4 o1 mirror VSS VSS sg13_hv_nmos w=8u l=32u $ matches XM3
-XRL o1 mirror VSS rhigh w=0.5u l=84u b=9 $ 2.5 Mohm
+XM3 mirror mirror VSS VSS sg13_hv_nmos w=16u l=64u $ 1024 um2, its mismatch reaches the input at half weight
+XM4 o1 mirror VSS VSS sg13_hv_nmos w=16u l=64u $ matches XM3
+XRL o1 mirror VSS rhigh w=0.5u l=168u b=9 $ 5 Mohm
 
 * compare, second stage
-XM5 x o1 VSS VSS sg13_hv_nmos w=0.5u l=4u $ XM4 density, small gate load on o1
+XM5 x o1 VSS VSS sg13_hv_nmos w=1u l=8u $ XM4 density
 XMP5 x pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ unit load
 
 * time the blanking after ENA rises
