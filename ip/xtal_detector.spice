@@ -9,7 +9,7 @@ XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matchi
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
 XR3 vbr vbm VSS rhigh w=2u l=8.4u $ 7.6 kohm at 2 um width for matching, PTAT part of the offset
-XR2 vbm vbd VSS rhigh w=2u l=63.4u $ 53 kohm at 2 um width, against R1, Vbe part of the offset
+XR2 vbm vbd VSS rhigh w=2u l=63.4u $ about 51 kohm at 2 um width, against R1, Vbe part of the offset
 XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
 XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
@@ -76,7 +76,7 @@ XMEQ hold notready ref VSS sg13_hv_nmos w=0.5u l=4u $ long L limits the follower
 
 * filter the carrier ripple
 XRF hold holdf VSS rhigh w=0.5u l=17u b=9 $ 0.54 Mohm
-XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, 290 kHz pole
+XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, pole near 0.2 MHz with the gate of XM2
 
 * compare, first stage
 XMT tail pbias VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ four units, for delay on a slow ramp
@@ -84,10 +84,12 @@ XM1 mirror ref tail tail sg13_hv_pmos w=32u l=8u ng=4 $ 256 um2 against Vth mism
 XM2 o1 holdf tail tail sg13_hv_pmos w=32u l=8u ng=4 $ matches XM1
 XM3 mirror mirror VSS VSS sg13_hv_nmos w=16u l=64u $ 1024 um2, its mismatch reaches the input at half weight
 XM4 o1 mirror VSS VSS sg13_hv_nmos w=16u l=64u $ matches XM3
+* Load o1 to the mirror node so that the first stage's gain stays near 100 and o1
+* rests close to the second stage's threshold. This cuts the delay on a slow ramp.
 XRL o1 mirror VSS rhigh w=0.5u l=168u b=9 $ 5 Mohm
 
 * compare, second stage
-XM5 x o1 VSS VSS sg13_hv_nmos w=1u l=8u $ XM4 density
+XM5 x o1 VSS VSS sg13_hv_nmos w=1u l=8u $ XM4 density at half its current
 XMP5 x pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ unit load
 
 * time the blanking after ENA rises

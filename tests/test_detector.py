@@ -112,3 +112,21 @@ def test_deck_carries_the_corner():
     assert "Idet bias idet 7.768e-06" in body
     assert "Vddd vddd 0 1.08" in body
     assert "sg13g2_inv_1" in body
+
+
+def test_schedule_spans_the_window():
+    print("schedule: ramp starts below 77 mV and reaches 97 mV with time to release")
+    assert detector.START_MV < 77 - 5
+    release_us = 12.0
+    top_us = detector.END_US - detector.FADE_US - release_us
+    top_mv = detector.START_MV + detector.RATE_MV_PER_US * (top_us - detector.START_US)
+    assert top_mv > 97
+    assert detector.RATE_MV_PER_US <= 0.625
+
+
+def test_deck_turns_the_envelope_at_amphi():
+    print("deck: envelope turns on AMPHI and fades after the release")
+    body = detector.deck(3.3, 1.2, 1e-5)
+    assert "v(amphi) > 0.6" in body
+    assert "v(amphi) < 0.6" in body
+    assert ".tran 100n %su 0 4n" % detector.END_US in body
