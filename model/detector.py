@@ -18,7 +18,7 @@ RATE_MV_PER_US = 0.625
 # Envelope schedule in us. The detector settles at LOW_MV through its blanking,
 # rises to START_MV, and from START_US ramps up at RATE_MV_PER_US until AMPHI
 # rises and then down at the same rate until AMPHI falls. END_US covers a trip
-# near 100 mV.
+# near 97 mV.
 SETTLE_US = 12.0
 START_US = 22.0
 FADE_US = 2.0
@@ -71,6 +71,8 @@ Rbase source xin {source_ohm}
 X1 xin idet ena amphi vdda vddd 0 xtal_detector
 Xload load amphi vddd 0 sg13g2_inv_1
 
+* Cap the step at 4 ns, because the integrator's own step moved the slow and
+* fast readings by about 1 mV.
 .tran 100n {end}u 0 4n
 .control
 option method=gear reltol=1e-4
