@@ -3,14 +3,14 @@
 
 * mirror IDET into 0.5 uA units
 XMN0 IDET IDET VSS VSS sg13_hv_nmos w=20u l=4u ng=20 $ 20 unit fingers, pin at 0.73 to 0.85 V
-XMN1 pbias IDET VSS VSS sg13_hv_nmos w=1u l=4u $ unit, long L for matching
+XMN1 pbias IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, sets the stack current
 XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matching
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR3 vbr vbm VSS rhigh w=1u l=4.12u $ 7.6 kohm at 1 um width for matching, PTAT part of the offset (8 mV at tt)
-XR2 vbm vbd VSS rhigh w=1u l=30.1u $ 53 kohm at 1 um width, against R1, Vbe part of the offset (23 mV at tt)
-XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe, 1 um wide as R2
+XR3 vbr vbm VSS rhigh w=2u l=8.4u $ 7.6 kohm at 2 um width for matching, PTAT part of the offset
+XR2 vbm vbd VSS rhigh w=2u l=63.4u $ about 51 kohm at 2 um width, against R1, Vbe part of the offset
+XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
 XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
 
@@ -43,7 +43,7 @@ XQD14 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD15 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD16 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
-XMSD hold IDET VSS VSS sg13_hv_nmos w=4u l=16u $ unit ratio at 16 times the area, for matching
+XMSD hold IDET VSS VSS sg13_hv_nmos w=8u l=32u $ unit ratio at 64 times the area, for matching
 
 * lower the hold node while AMPHI is low
 XMSW hold amphib hyst VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum switch
@@ -69,24 +69,27 @@ XQR14 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD14
 XQR15 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD15
 XQR16 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD16
 XCHR ref VSS cap_cmim w=50u l=50u $ matches XCH
-XMSR ref IDET VSS VSS sg13_hv_nmos w=4u l=16u $ matches XMSD
+XMSR ref IDET VSS VSS sg13_hv_nmos w=8u l=32u $ matches XMSD
 
 * tie hold to the reference until the equalizer releases
 XMEQ hold notready ref VSS sg13_hv_nmos w=0.5u l=4u $ long L limits the follower current at the enable step
 
 * filter the carrier ripple
-XRF hold holdf VSS rhigh w=0.5u l=34u b=9 $ 1.1 Mohm
-XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, 290 kHz pole
+XRF hold holdf VSS rhigh w=0.5u l=17u b=9 $ 0.54 Mohm
+XCF holdf VSS cap_cmim w=18u l=18u $ 0.49 pF, pole near 0.2 MHz with the gate of XM2
 
 * compare, first stage
-XMT tail pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, for delay on a slow ramp
-XM1 mirror ref tail tail sg13_hv_pmos w=16u l=4u ng=2 $ large area against Vth mismatch
-XM2 o1 holdf tail tail sg13_hv_pmos w=16u l=4u ng=2 $ matches XM1
-XM3 mirror mirror VSS VSS sg13_hv_nmos w=4u l=16u $ 64 um2, its mismatch reaches the input almost whole
-XM4 o1 mirror VSS VSS sg13_hv_nmos w=4u l=16u $ matches XM3
+XMT tail pbias VDDA VDDA sg13_hv_pmos w=8u l=4u ng=4 $ four units, for delay on a slow ramp
+XM1 mirror ref tail tail sg13_hv_pmos w=32u l=8u ng=4 $ 256 um2 against Vth mismatch
+XM2 o1 holdf tail tail sg13_hv_pmos w=32u l=8u ng=4 $ matches XM1
+XM3 mirror mirror VSS VSS sg13_hv_nmos w=16u l=64u $ 1024 um2, its mismatch reaches the input at half weight
+XM4 o1 mirror VSS VSS sg13_hv_nmos w=16u l=64u $ matches XM3
+* Load o1 to the mirror node so that the first stage's gain stays near 100 and o1
+* rests close to the second stage's threshold. This cuts the delay on a slow ramp.
+XRL o1 mirror VSS rhigh w=0.5u l=168u b=9 $ 5 Mohm
 
 * compare, second stage
-XM5 x o1 VSS VSS sg13_hv_nmos w=0.5u l=2u $ XM4 density, small gate load on o1
+XM5 x o1 VSS VSS sg13_hv_nmos w=1u l=8u $ XM4 density at half its current
 XMP5 x pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ unit load
 
 * time the blanking after ENA rises
