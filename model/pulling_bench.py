@@ -9,7 +9,7 @@ from . import circuit, pierce, pulling, search, trim, zc1
 CHECK_PPM = 2.0
 # drive steps that bracket the steady amplitude of the checked code (about 150 mV
 # at bias code 8 and tt, 190 mV or more at fast, where -Re{Zc1} falls through 60 ohm)
-CHECK_CURRENTS = (150e-6, 210e-6, 290e-6, 400e-6, 560e-6)
+CHECK_CURRENTS = (150e-6, 290e-6, 560e-6)
 
 
 def large_signal_pulling(code, trim_code, rm=pierce.RM):

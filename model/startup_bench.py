@@ -8,6 +8,8 @@ from . import circuit, harmonic, spice, startup, zc1
 
 SEED = 1e-6
 TARGET = 70e-3
+# drive steps up to about 90 mV of base amplitude, just past the target
+CURRENTS = (2e-6, 25e-6, 60e-6, 100e-6, 150e-6, 210e-6)
 TRIMS = (0, 63)
 FULL_SCALE = 31
 
@@ -33,8 +35,11 @@ wrdata settle.txt v(xin)
 def main():
     times = []
     for trim in TRIMS:
-        tables = zc1.Tables(trim, name="startup")
+        tables = zc1.Tables(trim, CURRENTS, name="startup")
         rows = tables.table(FULL_SCALE)
+        if max(rows[:, 0]) < TARGET:
+            raise spice.SimulationError("the table ends at %.1f mV, below the target"
+                                        % (1e3 * max(rows[:, 0])))
         print("trim %d: small-signal -Re{Zc} %.1f ohm" % (trim, rows[0][1]), file=sys.stderr)
         envelope = startup.envelope_time(lambda a: tables.rneg(FULL_SCALE, a), SEED, TARGET)
         settle = bias_settling(trim)

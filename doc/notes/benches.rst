@@ -59,7 +59,11 @@ bench now runs code 0 and the six single-bit codes, composes the others, and run
 31 and 63 directly as a check that must agree within 0.05 ppm. On the schematic at tt
 both agree within 0.0012 ppm and every figure is unchanged (-57.77 and +90.66 ppm,
 steps 1.559 to 3.554 ppm). A sample fell from about 6.4 to 0.65 minutes, of which the
-large-signal check of one code takes 0.55.
+large-signal check of one code took 0.55. That check now brackets its code's steady
+amplitude with three drive steps in place of five, which moved it from -0.71 to -0.60
+ppm against the circle at tt (limit 2 ppm). The start-up bench's full-scale tables
+stop at 210 uA of drive (about 90 mV of base amplitude), past the 70 mV that the
+envelope is integrated to, and the bench fails if a table ends below it.
 
 The large-signal Zc1 tables of the search, osc and power benches were the next pole, at
 about 50 s a code and six or seven codes a search. At 24 steps a cycle in place of 32,
