@@ -42,7 +42,8 @@ gds: setup
 layout: gds
 	rm -f build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice
 	signoff extract layout/extract.toml xtal_core
-	$(PYTHON) layout/merge_parallel.py build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice
+	$(PYTHON) layout/merge_parallel.py build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice \
+		--schematic ip/xtal_core.spice
 
 # Measure the latch-up tie distance and the wide-metal spacing on the drawn core
 rules: gds

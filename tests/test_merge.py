@@ -57,3 +57,14 @@ def test_garbled_or_missing_input_fails(tmp_path):
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge(["X1 A G B VSS sg13_lv_nmos w=1x l=0.13u"])
     assert merge_parallel.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 2
+
+
+def test_model_switches_come_from_the_schematic():
+    schematic = ["XQL1 XOUT XOUT XIN VSS npn13G2 Nx=1 selft=0 $ limiter",
+                 "XQ1 XOUT XIN VSS VSS npn13G2 Nx=1"]
+    extracted = ["XQL1 XOUT XOUT XIN VSS npn13g2 nx=1", "XQ1 XOUT XIN VSS VSS npn13g2 nx=1",
+                 "XQL2 XIN XIN XOUT VSS npn13g2 nx=1"]
+    lines, carried = merge_parallel.carry(extracted, schematic)
+    assert carried == 1
+    assert lines[0].endswith("selft=0")
+    assert lines[1:] == extracted[1:]
