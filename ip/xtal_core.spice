@@ -11,8 +11,10 @@ XRF XOUT XIN VSS rhigh w=0.5u l=180u $ 580 kohm keeps Ib*Rf under 0.15 V at the 
 * Two diode-connected npn across the crystal, one each way. They conduct only where
 * XIN and XOUT part by about 0.8 V, so a low-ESR crystal at a high trial code is held
 * near 0.45 V of base amplitude while the searched 70 to 150 mV leaves them dark.
-XQL1 XOUT XOUT XIN VSS npn13G2 Nx=1 $ smallest device, about 3 fF across the crystal
-XQL2 XIN XIN XOUT VSS npn13G2 Nx=1 $ the same, so the two half-cycles clip alike
+* Self-heating is off because the kit's thermal node stopped the cold enable run
+* with these devices at zero current. They never carry enough mean current to heat.
+XQL1 XOUT XOUT XIN VSS npn13G2 Nx=1 selft=0 $ smallest device, about 2.4 fF across the crystal
+XQL2 XIN XIN XOUT VSS npn13G2 Nx=1 selft=0 $ the same, so the two half-cycles clip alike
 
 * series clamp
 XMC IOUT ICLAMP XOUT VSS sg13_hv_nmos w=60u l=0.45u ng=12 $ triode at full bias, Vds 10 mV tt, 21 mV fast
