@@ -80,7 +80,8 @@ The limiter leaves the specification's rows nearly where they were. Each figure
 below is schematic, from ``signoff sim signoff/xtal.toml BENCH --corner
 tt,slow,fast`` with the limiter in place. The clamp and search figures were taken
 with self-heating still on in XQL1 and XQL2, which matters only where the devices
-conduct.
+conduct. The clamp bench at slow gave the same 1.370 V without it. The locus bench
+at tt gives 3.23 % (at most 10 %), and it was not run at slow or fast.
 
 ================================ ======== ======== ======== ==================
 Figure (bench)                   tt       slow     fast     Limit
