@@ -208,6 +208,31 @@ link XOUT R 5.0 [expr {$yq + 1.13}]
 vwire metal2 0 $yq [expr {$yq + 6.0}] 0.6
 link VSS L 0 [expr {$yq + 6.0}]
 
+# Swing limiter above the gain transistor: two npn diodes across the crystal
+set yl1 263.0
+npn XQL1 0 $yl1
+vwire metal2 0 $yl1 [expr {$yl1 - 2.4}] 0.6
+link XIN L 0 [expr {$yl1 - 2.4}]
+hwire metal1 -0.9 -5.0 [expr {$yl1 - 1.14}] 0.24
+via via1 -5.0 [expr {$yl1 - 1.14}] 0.5
+vwire metal2 -5.0 [expr {$yl1 - 1.14}] [expr {$yl1 + 6.0}] 0.3
+link XOUT R -5.0 [expr {$yl1 + 6.0}]
+hwire metal1 0.9 5.0 [expr {$yl1 + 1.13}] 0.24
+via via1 5.0 [expr {$yl1 + 1.13}] 0.5
+link XOUT R 5.0 [expr {$yl1 + 1.13}]
+
+set yl2 276.5
+npn XQL2 0 $yl2
+vwire metal2 0 $yl2 [expr {$yl2 + 6.0}] 0.6
+link XOUT R 0 [expr {$yl2 + 6.0}]
+hwire metal1 -0.9 -5.0 [expr {$yl2 - 1.14}] 0.24
+via via1 -5.0 [expr {$yl2 - 1.14}] 0.5
+link XIN L -5.0 [expr {$yl2 - 1.14}]
+hwire metal1 0.9 5.0 [expr {$yl2 + 1.13}] 0.24
+via via1 5.0 [expr {$yl2 + 1.13}] 0.5
+vwire metal2 5.0 [expr {$yl2 + 1.13}] [expr {$yl2 - 5.0}] 0.3
+link XIN L 5.0 [expr {$yl2 - 5.0}]
+
 set yrf 140.0
 set end [rhigh XRF 180 0 $yrf]
 link XOUT R 0 [expr {$yrf + $end}]
