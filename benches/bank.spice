@@ -27,26 +27,12 @@ Xbank node t0 t1 t2 t3 t4 t5 en vddd 0 xtal_bank
 .control
 save v(node) v(xbank.plate0) v(xbank.plate1) v(xbank.plate2) v(xbank.plate3) v(xbank.plate4) v(xbank.plate5)
 tran 10n 60u 0 50n
-let plate_max = vecmax(v(xbank.plate0))
-let next = vecmax(v(xbank.plate1))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xbank.plate2))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xbank.plate3))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xbank.plate4))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xbank.plate5))
-if next > plate_max
-  let plate_max = next
+let plate_max = 0
+foreach bit 0 1 2 3 4 5
+  let peak = vecmax(v(xbank.plate{$bit}))
+  if peak > plate_max
+    let plate_max = peak
+  end
 end
 echo "plate_max_v = $&plate_max"
 meas tran plate0_end_v find v(xbank.plate0) at=60u

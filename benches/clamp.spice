@@ -48,50 +48,14 @@ meas tran collector_max_v max v(xout) from=0 to=32u
 meas tran arm_peak_a max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=12u to=15u
 * highest off-bit switch drain of both banks, which the enable step and the drive lift
-let plate_max = vecmax(v(xosc.xcore.xbank1_plate0))
-let next = vecmax(v(xosc.xcore.xbank1_plate1))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank1_plate2))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank1_plate3))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank1_plate4))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank1_plate5))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate0))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate1))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate2))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate3))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate4))
-if next > plate_max
-  let plate_max = next
-end
-let next = vecmax(v(xosc.xcore.xbank2_plate5))
-if next > plate_max
-  let plate_max = next
+let plate_max = 0
+foreach bank 1 2
+  foreach bit 0 1 2 3 4 5
+    let peak = vecmax(v(xosc.xcore.xbank{$bank}_plate{$bit}))
+    if peak > plate_max
+      let plate_max = peak
+    end
+  end
 end
 echo "plate_max_v = $&plate_max"
 .endc

@@ -69,7 +69,7 @@ meas tran base_pp_v pp v(xin) from=0.42u to=5u
 let plate_max_v = 0
 foreach bank 1 2
   foreach bit 0 1 2 3 4 5
-    let peak = vecmax(v(xosc.xcore.xbank{$bank}.plate{$bit}))
+    let peak = vecmax(v(xosc.xcore.xbank{$bank}_plate{$bit}))
     if peak > plate_max_v
       let plate_max_v = peak
     end
