@@ -61,6 +61,9 @@ def clock_ratio(data, window, vddd):
 
 
 DETECTOR_CYCLES = 20
+# a run asks a state only this far outside the hysteresis band, because the
+# comparator needs overdrive to switch within the run
+DETECTOR_MARGIN = 0.02
 
 
 def level(data, start, stop, vddd, name="v(amphi)"):
@@ -79,7 +82,8 @@ def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
     """Base amplitude, AMPHI and the state the levels ask for at the window's end, and AMPHI at the start.
 
     The expected state is high above the trip, low below the release and None inside
-    the hysteresis band. Each run starts from rest, so AMPHI must start low.
+    the hysteresis band widened by DETECTOR_MARGIN. Each run starts from rest, so
+    AMPHI must start low.
     """
     time = data["time"]
     period = 1 / circuit.FREQUENCY
@@ -88,7 +92,12 @@ def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
     high = level(data, start, window[1], vddd)
     start_high = level(data, time[0], time[0] + cycles * period, vddd)
     trip, release = levels
-    expected = True if amplitude >= trip else False if amplitude <= release else None
+    if amplitude >= trip * (1 + DETECTOR_MARGIN):
+        expected = True
+    elif amplitude <= release * (1 - DETECTOR_MARGIN):
+        expected = False
+    else:
+        expected = None
     return amplitude, high, expected, start_high
 
 

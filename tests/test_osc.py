@@ -27,10 +27,11 @@ def test_state_above_the_trip_and_below_the_release():
     assert (high, expected, start_high) == (False, False, False)
 
 
-def test_state_inside_the_band_asks_nothing():
-    _, _, expected, _ = osc.detector_state(run(0.085, lambda t: np.zeros_like(t)), WINDOW, 1.2,
-                                           LEVELS)
-    assert expected is None
+def test_state_inside_the_band_or_near_a_level_asks_nothing():
+    for amplitude in (0.085, 0.0885, 0.0815):
+        _, _, expected, _ = osc.detector_state(run(amplitude, lambda t: np.zeros_like(t)),
+                                               WINDOW, 1.2, LEVELS)
+        assert expected is None
 
 
 def test_toggling_or_missing_amphi_fails():
