@@ -210,8 +210,12 @@ Third review
      - high
      - A 20 ohm crystal held at trial code 16 swings the base 1.4 V peak to peak at
        fast and lifts an off plate to 1.40 V.
-     - See the core notes.
-     - lowesr bench at every corner, codes 16 and 31, rows of the project's own.
+     - Two diode-connected npn13G2 across the crystal, one each way, conduct where XIN
+       and XOUT part by about 0.8 V. They hold a hard-driven crystal near 0.45 V of
+       base amplitude and stay off over the searched 70 to 150 mV.
+     - lowesr at every corner, preloaded at the unlimited swing of codes 16 and 31 with
+       a 20 ohm crystal, rows of the project's own for the collector (below 1.5 V)
+       and the highest of the twelve plates (at most 1.32 V).
    * - TR6
      - medium
      - The bank_plate row read one plate of one bank at nominal, while leakage
