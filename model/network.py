@@ -10,34 +10,15 @@ import numpy as np
 from . import circuit, spice
 
 
-_START_POINTS = {}
-# At 105 C no start point let Newton converge, and gmin stepping from the nodesets
-# took about four times as long as from the solver's own guess.
-START_POINT_MAX_TEMP = 85.0
-
-
-def start_point(point, name):
-    """Operating point of one (code, trim) point as .nodeset lines, once a bias code.
-
-    Started from the solver's own guess, each operating point of the whole oscillator
-    falls back to gmin stepping and takes about 1.5 s at tt. From these voltages the
-    next ones converge in a few Newton steps to the same answer. The trim code moves no
-    DC node but the switch gates and plates, so one run serves every trim code.
-    """
-    if spice.corner_param("temp") > START_POINT_MAX_TEMP:
-        return ""
-    code = point[0]
-    if code not in _START_POINTS:
-        body = circuit.oscillator(*point) + "\n.control\nop\nprint all\n.endc"
-        text = spice.run(name + "_op", body)
-        _START_POINTS[code] = spice.nodesets(spice.node_voltages(text))
-    return _START_POINTS[code]
-
-
-def deck(points, start=""):
+def deck(points):
     """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
     vddd = spice.corner_param("vddd")
-    control = [start, ".control", "save v(xin) v(xout)"]
+    control = [".control", "save v(xin) v(xout)"]
+    # With the core biased, Newton from the solver's own guess never converged here and
+    # every operating point fell back to gmin stepping, so go there at once (about a
+    # quarter faster). Zero bias keeps its Newton steps, which the cold corner needs.
+    if all(code > 0 for code, _ in points):
+        control.insert(0, ".options noopiter")
     for index, (code, trim) in enumerate(points):
         control.append(circuit.alter(code, trim, vddd))
         for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):
@@ -89,23 +70,16 @@ def pi_network(matrix, omega):
             "g1": y1.real, "g2": y2.real, "g3": y3.real, "gm": gm.real, "zc": zc}
 
 
-def matrices(points, name="network", start=True):
-    """Impedance matrix of each (code, trim) point.
-
-    With start, the points share the first point's bias code. Points at other bias
-    codes must go without it, because a start point far from the answer made every
-    operating point several times slower.
-    """
-    if start and len({point[0] for point in points}) > 1:
-        raise ValueError("a start point serves one bias code")
-    text = spice.run(name, deck(points, start_point(points[0], name) if start else ""))
+def matrices(points, name="network"):
+    """Impedance matrix of each (code, trim) point."""
+    text = spice.run(name, deck(points))
     return impedance_matrices(spice.measures(text), len(points))
 
 
-def measure(points, name="network", start=True):
+def measure(points, name="network"):
     """Pi network of each (code, trim) point."""
     omega = 2 * np.pi * circuit.FREQUENCY
-    return [pi_network(matrix, omega) for matrix in matrices(points, name, start)]
+    return [pi_network(matrix, omega) for matrix in matrices(points, name)]
 
 
 def superpose(zero, bits, code):

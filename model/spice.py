@@ -90,32 +90,6 @@ def measure(text, name):
     return found[name.lower()]
 
 
-NODE_VOLTAGE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
-
-
-def node_voltages(text):
-    """Node voltages from the log of an 'op' followed by 'print all'.
-
-    Branch currents and device-internal nodes (names with '#') are left out. A log
-    with no node voltage raises.
-    """
-    found = {}
-    for line in text.splitlines():
-        match = NODE_VOLTAGE.match(line)
-        if match:
-            found[match.group(1).lower()] = float(match.group(2))
-    if not found:
-        raise SimulationError("no node voltages in the operating-point log")
-    return found
-
-
-def nodesets(voltages, per_line=8):
-    """.nodeset lines that start the next operating points from these voltages."""
-    items = ["v(%s)=%.10g" % item for item in sorted(voltages.items())]
-    return "\n".join(".nodeset " + " ".join(items[start:start + per_line])
-                     for start in range(0, len(items), per_line))
-
-
 def read_table(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 

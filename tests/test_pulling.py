@@ -104,12 +104,3 @@ def test_superposition_of_swapped_bits_differs():
     wrong = network.pi_network(network.superpose(zero, bits[::-1], 1), OMEGA)["c1"]
     assert wrong - right == pytest.approx(bank_code(32) - bank_code(1), rel=1e-6)
 
-
-def test_no_start_point_when_hot(monkeypatch):
-    from model import network, spice
-    monkeypatch.setenv("SIGNOFF_TEMP", "105")
-    monkeypatch.setattr(spice, "run", lambda *args: pytest.fail("no run expected"))
-    assert network.start_point((8, 0), "hot") == ""
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(network, "_START_POINTS", {8: ".nodeset v(xin)=0.8"})
-    assert network.start_point((8, 5), "warm") == ".nodeset v(xin)=0.8"

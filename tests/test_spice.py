@@ -47,22 +47,3 @@ def test_environment_outside_signoff(monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.environment()
 
-
-def test_node_voltages_from_an_operating_point_log():
-    log = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-xin = 8.0123e-01
-xosc.xcore.mid = 7.5e-01
-vdda#branch = -1.2e-04
-xosc.xcore.xq1#ci = 2.0
-"""
-    voltages = spice.node_voltages(log)
-    assert voltages == {"xin": 0.80123, "xosc.xcore.mid": 0.75}
-    lines = spice.nodesets(voltages, per_line=1).splitlines()
-    assert lines == [".nodeset v(xin)=0.80123", ".nodeset v(xosc.xcore.mid)=0.75"]
-
-
-def test_node_voltages_missing_or_garbled():
-    with pytest.raises(spice.SimulationError):
-        spice.node_voltages("")
-    with pytest.raises(spice.SimulationError):
-        spice.node_voltages("xin = 0.8.1\nxout = abc\n")

@@ -41,16 +41,16 @@ The long poles were the pulling bench (133 CPU-minutes over 30 mismatch samples)
 it shows stays intact. The figures below are from one-bench runs at tt on the
 schematic (`signoff sim signoff/xtal.toml BENCH --corner tt`) unless they say otherwise.
 
-Every operating point of the whole oscillator started from the solver's own guess
-fails its first Newton attempt and takes about 1.5 s of gmin stepping. A network run
-now first solves one operating point, prints every node voltage, and starts the
-operating points of its .ac runs from them with .nodeset. They then converge in a few
-Newton steps to the same impedances, equal to every printed digit. The start point
-serves one bias code. The locus bench sweeps the bias code, and there a start point
-from zero bias made each operating point several times slower, so it runs without one.
-At 105 C no start point lets Newton converge, and gmin stepping from the nodesets
-took about four times as long as from the solver's own guess (15.5 against 4 s an
-operating point on the extracted core at fast), so runs above 85 C go without one.
+Network runs were tried with every node started from a first operating point by
+.nodeset. At tt on the schematic each .ac operating point then fell from about 1.5 s to
+0.2 s, but at 105 C, and at tt once the swing limiter was added, the operating points
+still fell back to gmin stepping and took about four times as long as from the
+solver's own guess. The start points were dropped. With the core biased, Newton from
+the solver's own guess never converged, so network runs at a nonzero bias code set
+noopiter and go to gmin stepping at once, which took about a quarter less time. The
+zero-bias point keeps its Newton steps, which the slow corner needs. A pulling sample
+takes about 50 s at tt and 61 s at fast on the extracted core, and the locus bench 3.2
+minutes at slow.
 
 The pulling bench ran 64 trim codes, each with two .ac runs. Each bank is a one-port at
 its node whose bits are parallel branches set by their own switches, so the network's
