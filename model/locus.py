@@ -11,8 +11,8 @@ TRIMS = (0, 63)
 
 def deviation(trim):
     """Largest radial distance of the measured locus from its circle, in percent."""
-    rows = network.measure([(0, trim)], "locus_zero_t%d" % trim)
-    rows += network.measure([(code, trim) for code in range(1, 32)], "locus_t%d" % trim)
+    points = [(0, trim)] + [(code, trim) for code in range(1, 32)]
+    rows = network.measure(points, "locus_t%d" % trim)
     zero = rows[0]
     omega = 2 * np.pi * circuit.FREQUENCY
     measured = [row["zc"] for row in rows[1:]]

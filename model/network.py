@@ -14,11 +14,6 @@ def deck(points):
     """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
     vddd = spice.corner_param("vddd")
     control = [".control", "save v(xin) v(xout)"]
-    # With the core biased, Newton from the solver's own guess never converged here and
-    # every operating point fell back to gmin stepping, so go there at once (about a
-    # quarter faster). Zero bias keeps its Newton steps, which the cold corner needs.
-    if all(code > 0 for code, _ in points):
-        control.insert(0, ".options noopiter")
     for index, (code, trim) in enumerate(points):
         control.append(circuit.alter(code, trim, vddd))
         for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):

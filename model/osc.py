@@ -60,21 +60,21 @@ def clock_ratio(data, window, vddd):
     return counted / (len(crossings) - 1)
 
 
-DETECTOR_CYCLES = 20
+DETECTOR_CYCLES = 10
 # a run asks a state only this far outside the hysteresis band, because the
 # comparator needs overdrive to switch within the run
 DETECTOR_MARGIN = 0.02
 
 
 def level(data, start, stop, vddd, name="v(amphi)"):
-    """A logic signal's level over [start, stop]; it must not toggle there."""
+    """A logic signal's level over [start, stop], or None where it toggles there."""
     time = data["time"]
     keep = (time >= start) & (time <= stop)
     if not keep.any():
         raise spice.SimulationError("no %s samples from %.4g to %.4g s" % (name, start, stop))
     high = data[name][keep] > vddd / 2
     if high.any() and not high.all():
-        raise spice.SimulationError("%s toggles from %.4g to %.4g s" % (name, start, stop))
+        return None
     return bool(high.all())
 
 
@@ -83,7 +83,7 @@ def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
 
     The expected state is high above the trip, low below the release and None inside
     the hysteresis band widened by DETECTOR_MARGIN. Each run starts from rest, so
-    AMPHI must start low.
+    AMPHI must start low. A level that toggles reads None, which agrees with nothing.
     """
     time = data["time"]
     period = 1 / circuit.FREQUENCY
@@ -106,7 +106,7 @@ def agreement(states):
     definite = [(high, expected) for _, high, expected, _ in states if expected is not None]
     rose = any(expected for _, expected in definite)
     return int(rose and all(high == expected for high, expected in definite)
-               and not any(start_high for *_, start_high in states))
+               and all(start_high is False for *_, start_high in states))
 
 
 def power(data, window, vdd, vddd):

@@ -4,10 +4,12 @@ import sys
 
 from . import detector, osc, sequence, spice
 
-# The growing code is preloaded 4% above the trip, so its run asks AMPHI to rise, at
-# the cost of a slightly lower margin. The decaying code's steady amplitude can lie
+# The growing code is preloaded 6% above the trip, so its run asks AMPHI to rise, at
+# the cost of a slightly lower margin. At 4% the slow corner's comparator switched
+# only in the last cycles of the run. The decaying code's steady amplitude can lie
 # a few mV under the release, so its run stays at the trip.
-PRELOAD = {1: 1.04, -1: 1.0}
+PRELOAD = {1: 1.06, -1: 1.0}
+LEVELS = {True: "high", False: "low", None: "toggling"}
 
 
 def worst_ratio(ratios):
@@ -34,8 +36,7 @@ def main():
         state = osc.detector_state(data, window, vddd, levels)
         print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period, "
               "base %.1f mV, AMPHI %s then %s, expected %s" % (
-                  code, rneg, ratio, 1e3 * state[0], "high" if state[3] else "low",
-                  "high" if state[1] else "low",
+                  code, rneg, ratio, 1e3 * state[0], LEVELS[state[3]], LEVELS[state[1]],
                   {True: "high", False: "low", None: "either"}[state[2]]), file=sys.stderr)
         figures[figure] = sign * (rneg - rm)
         ratios.append(ratio)

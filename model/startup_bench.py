@@ -14,19 +14,31 @@ TRIMS = (0, 63)
 FULL_SCALE = 31
 
 
-def bias_settling(trim):
-    """Time from the enable edge until the base is within 5 mV of its final DC."""
-    body = circuit.oscillator(FULL_SCALE, trim, enable=[(0, 0), (1e-6, 0), (1.002e-6, 1)]) + """
+def settle_deck(trim, options):
+    return circuit.oscillator(FULL_SCALE, trim, enable=[(0, 0), (1e-6, 0), (1.002e-6, 1)]) + """
 * no crystal here, so gear can serve: trap stopped on the npn at the enable edge
-.options method=gear
+.options %s
 .control
 save v(xin)
 tran 2n 41u 0 20n
 %s
 wrdata settle.txt v(xin)
 .endc
-""" % spice.WRDATA
-    spice.run("settle_t%d" % trim, body)
+""" % (options, spice.WRDATA)
+
+
+def bias_settling(trim):
+    """Time from the enable edge until the base is within 5 mV of its final DC.
+
+    Gear stopped once on the gain npn at the slow corner ("timestep too small"), as
+    the bank's enable hold let go. Such a run is repeated once with reltol=1e-4.
+    """
+    label = "settle_t%d" % trim
+    try:
+        spice.run(label, settle_deck(trim, "method=gear"))
+    except spice.SimulationError as error:
+        print("%s failed (%s), repeating with reltol=1e-4" % (label, error), file=sys.stderr)
+        spice.run(label + "_fine", settle_deck(trim, "method=gear reltol=1e-4"))
     _, _, folder = spice.environment()
     data = spice.read_table(folder / "settle.txt")
     return harmonic.settling_time(data["time"], data["v(xin)"], 1e-6, 5e-3)

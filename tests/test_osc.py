@@ -34,10 +34,11 @@ def test_state_inside_the_band_or_near_a_level_asks_nothing():
         assert expected is None
 
 
-def test_toggling_or_missing_amphi_fails():
-    with pytest.raises(spice.SimulationError):
-        osc.detector_state(run(0.095, lambda t: 1.2 * (t > WINDOW[1] - 5 / FREQUENCY)),
-                           WINDOW, 1.2, LEVELS)
+def test_toggling_amphi_agrees_with_nothing_and_missing_amphi_fails():
+    state = osc.detector_state(run(0.095, lambda t: 1.2 * (t > WINDOW[1] - 5 / FREQUENCY)),
+                               WINDOW, 1.2, LEVELS)
+    assert state[1] is None and state[2] is True
+    assert osc.agreement([state, (0.08, False, False, False)]) == 0
     data = run(0.095, lambda t: np.zeros_like(t))
     del data["v(amphi)"]
     with pytest.raises(KeyError):
@@ -52,3 +53,4 @@ def test_agreement_needs_a_rise_from_low_in_both_orders():
     assert osc.agreement([(0.09, True, True, False), (0.08, True, False, False)]) == 0
     assert osc.agreement([(0.085, False, None, False), (0.08, False, False, False)]) == 0
     assert osc.agreement([(0.09, True, True, True), (0.08, False, False, False)]) == 0
+    assert osc.agreement([(0.09, True, True, None), (0.08, False, False, False)]) == 0

@@ -45,12 +45,10 @@ Network runs were tried with every node started from a first operating point by
 .nodeset. At tt on the schematic each .ac operating point then fell from about 1.5 s to
 0.2 s, but at 105 C, and at tt once the swing limiter was added, the operating points
 still fell back to gmin stepping and took about four times as long as from the
-solver's own guess. The start points were dropped. With the core biased, Newton from
-the solver's own guess never converged, so network runs at a nonzero bias code set
-noopiter and go to gmin stepping at once, which took about a quarter less time. The
-zero-bias point keeps its Newton steps, which the slow corner needs. A pulling sample
-takes about 50 s at tt and 61 s at fast on the extracted core, and the locus bench 3.2
-minutes at slow.
+solver's own guess. The start points were dropped. Going to gmin stepping at once
+(noopiter) saved about a quarter, but in one mismatch sample at fast gmin and source
+stepping both failed where Newton's own 500 steps would have served, so that was
+dropped as well.
 
 The pulling bench ran 64 trim codes, each with two .ac runs. Each bank is a one-port at
 its node whose bits are parallel branches set by their own switches, so the network's
