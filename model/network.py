@@ -5,6 +5,8 @@ impedance matrix. Its inverse is the pi network of the course chapter's Pierce
 analysis: C1 and C2 to ground, C3 across, and the transconductance gm.
 """
 
+import sys
+
 import numpy as np
 
 from . import circuit, spice
@@ -65,10 +67,25 @@ def pi_network(matrix, omega):
             "g1": y1.real, "g2": y2.real, "g3": y3.real, "gm": gm.real, "zc": zc}
 
 
-def matrices(points, name="network"):
-    """Impedance matrix of each (code, trim) point."""
-    text = spice.run(name, deck(points))
-    return impedance_matrices(spice.measures(text), len(points))
+def matrices(points, name="network", run=None):
+    """Impedance matrix of each (code, trim) point.
+
+    The points share one deck. In one mismatch sample at fast the operating point of
+    the last point failed after the others, yet solved in a deck of its own, so a
+    deck that fails is run again one point a deck. A point that fails alone fails.
+    """
+    run = run or spice.run
+    try:
+        text = run(name, deck(points))
+        return impedance_matrices(spice.measures(text), len(points))
+    except spice.SimulationError as error:
+        print("%s failed (%s), repeating one point a deck" % (name, error),
+              file=sys.stderr, flush=True)
+    found = []
+    for index, point in enumerate(points):
+        text = run("%s_%d" % (name, index), deck([point]))
+        found += impedance_matrices(spice.measures(text), 1)
+    return found
 
 
 def measure(points, name="network"):

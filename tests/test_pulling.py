@@ -104,3 +104,43 @@ def test_superposition_of_swapped_bits_differs():
     wrong = network.pi_network(network.superpose(zero, bits[::-1], 1), OMEGA)["c1"]
     assert wrong - right == pytest.approx(bank_code(32) - bank_code(1), rel=1e-6)
 
+
+
+def fake_network_log(count, offset=0.0):
+    lines = []
+    for index in range(count):
+        for key in ("z11", "z21", "z12", "z22"):
+            lines.append("%s_re_%d = %g" % (key, index, 100 + offset + index))
+            lines.append("%s_im_%d = %g" % (key, index, -600 - index))
+    return "\n".join(lines)
+
+
+def test_a_failed_network_deck_is_run_one_point_a_deck(monkeypatch):
+    from model import network, spice
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setattr(network.circuit, "stdcells", lambda: "cells.spice")
+    calls = []
+
+    def run(label, body):
+        calls.append(label)
+        if label == "net":
+            raise spice.SimulationError("AC operating point failed")
+        return fake_network_log(1, offset=int(label.split("_")[1]))
+
+    found = network.matrices([(8, 0), (8, 1), (8, 2)], "net", run=run)
+    assert calls == ["net", "net_0", "net_1", "net_2"]
+    assert [matrix[0, 0].real for matrix in found] == [100, 101, 102]
+
+
+def test_a_point_that_fails_alone_fails(monkeypatch):
+    from model import network, spice
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setattr(network.circuit, "stdcells", lambda: "cells.spice")
+
+    def run(label, body):
+        if label in ("net", "net_1"):
+            raise spice.SimulationError("AC operating point failed")
+        return fake_network_log(1)
+
+    with pytest.raises(spice.SimulationError):
+        network.matrices([(8, 0), (8, 1)], "net", run=run)
