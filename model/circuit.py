@@ -44,6 +44,10 @@ def oscillator(code, trim, enable="dc", motional=None, extra=""):
     lines = [
         "* the npn at zero bias, cold, needs more Newton steps in the operating point",
         ".options itl1=500",
+        "* In one mismatch sample at fast the operating point failed on the gain npn's",
+        "* thermal node through gmin and source stepping, and solved with 1 Tohm from",
+        "* every node to ground, a thousandth of the leakage that sets the plates there.",
+        ".options rshunt=1e12",
         ".include %s" % stdcells(),
         ".include %s" % (ROOT / "ip" / "xtal_osc.spice"),
         ".include %s" % (ROOT / "benches" / "crystal.spice"),

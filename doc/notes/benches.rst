@@ -78,3 +78,16 @@ bias code 7, trim code 37, tt, the closed-loop -Re{Zc} read 78.42 ohm against 78
 The clamp bench re-enables 5 us after its disable in place of 10 us and ends at 32 us.
 The crystal then rings harder at the re-enable, and the run is a fifth shorter (5.1
 minutes at fast).
+
+Operating point of one mismatch sample at fast
+----------------------------------------------
+
+In the tenth mismatch sample at fast, on the extracted core with the swing limiter, the
+pulling bench's operating points failed at two trim codes through gmin and source
+stepping, with ngspice naming the gain npn's thermal node, and so did the large-signal
+check's. The same points solved in a deck of their own in some cases, so a network deck
+that fails is run again one point a deck. Every whole-oscillator deck of the command
+benches now also sets rshunt=1e12, 1 Tohm from every node to ground, which is a
+thousandth of the switch leakage that sets the off plates at 105 C. With it the sample
+solves, and the ten fast samples give 3.46 to 3.52 ppm largest step
+(``signoff sim signoff/xtal.toml pulling --corner fast``, extracted core).
