@@ -22,31 +22,37 @@ name.
 Results
 -------
 
-The run below used the drawn, extracted core with the other blocks as schematics. The
-detector's trip and release are nominal, without mismatch.
+The run below (``make crossings`` of 2026-12-25 on commit cbffea3) used the drawn,
+extracted core with the other blocks as schematics. The detector's trip and release
+are nominal, without mismatch.
 
 =================== ============ ============ ============ ================
 Figure              fast_hot_low ss_bcs       ff_wcs       Limit
 =================== ============ ============ ============ ================
--Re{Zc} code 0      431.5 ohm    432.3 ohm    468.8 ohm    at least 300
--Re{Zc} code 63     435.7 ohm    446.5 ohm    359.8 ohm    at least 300
-Bias loop margin    91.1 deg     91.1 deg     91.8 deg     at least 45
-Self-bias settling  10.7 us      19.4 us      12.2 us      at most 100
-AMPHI through       2.4 uV       1.6 uV       0.7 uV       at most 0.5 V
-enable
+-Re{Zc} code 0      415.4 ohm    415.0 ohm    450.2 ohm    at least 300
+-Re{Zc} code 63     457.5 ohm    467.9 ohm    387.8 ohm    at least 300
+Bias loop margin    91.1 deg     91.2 deg     91.8 deg     at least 45
 Duty, 70 / 150 mV   49.6 / 50.0  49.4 / 49.7  49.1 / 49.8  45 to 55 %
-Highest off plate   0.51 V       0.00 V       0.62 V       at most 1.32
-Detector trip       86.3 mV      80.9 mV      94.3 mV      77 to 93
-Detector release    81.7 mV      75.9 mV      88.6 mV      77 to 93
+Highest off plate   0.51 V       0.00 V       0.63 V       at most 1.32
+Detector trip       83.9 mV      78.8 mV      93.3 mV      77 to 93
+Detector release    80.6 mV      76.1 mV      89.2 mV      77 to 93
+Self-bias settling  9.6 us       stopped      12.0 us      at most 100 us
+AMPHI through       2.5 uV       stopped      1.1 uV       at most 0.5 V
+enable
 =================== ============ ============ ============ ================
 
-Every block works at every crossing. The detector misses its window at two of them:
-the trip reaches 94.3 mV with fast transistors against slow passives, and the release
-falls to 75.9 mV with slow transistors against fast passives. Its offset comes partly
-from a Vbe multiplier, which follows the npn, and partly from the PTAT current in
-rhigh, which follows the resistor corner, so the two parts move apart when the
-transistor and passive corners do. Both cases are on the pending list with these
-figures.
+The wakeup bench (self-bias settling and AMPHI through enable) stopped at ss_bcs with
+"timestep too small" on the gain npn 6.4 us after enable, where the bank's enable hold
+lets go, so neither figure exists there. The figures at fast_hot_low and ff_wcs are
+read from the run logs, because the row with a stopped run kept no table entry.
+
+The detector misses its window at two crossings: the trip reaches 93.3 mV with fast
+transistors against slow passives, and the release falls to 76.1 mV with slow
+transistors against fast passives. Its offset comes partly from a Vbe multiplier,
+which follows the npn, and partly from the PTAT current in rhigh, which follows the
+resistor corner, so the two parts move apart when the transistor and passive corners
+do. An earlier detector, before its mismatch rework, gave 94.3 and 75.9 mV there. Both
+cases and the stopped wakeup run are on the pending list.
 
 At ss_bcs the off plates rest at VSS, because the plate bias is mirrored from the
 switch leakage, which is negligible at -40 C. The slow sign-off corner shows the same.
