@@ -67,12 +67,18 @@ def pi_network(matrix, omega):
             "g1": y1.real, "g2": y2.real, "g3": y3.real, "gm": gm.real, "zc": zc}
 
 
+# In the tenth mismatch sample at tt, Newton from the solver's own guess left the gain
+# npn's thermal node at NaN and gmin and source stepping then failed, while going to
+# gmin stepping at once, or a larger gmin, solved the same point.
+RETRIES = ("", ".options noopiter", ".options gmin=1e-10")
+
+
 def matrices(points, name="network", run=None):
     """Impedance matrix of each (code, trim) point.
 
-    The points share one deck. In one mismatch sample at fast the operating point of
-    the last point failed after the others, yet solved in a deck of its own, so a
-    deck that fails is run again one point a deck. A point that fails alone fails.
+    The points share one deck. A deck that fails is run again one point a deck, each
+    point with the options of RETRIES in turn. A point that fails with all of them
+    fails.
     """
     run = run or spice.run
     try:
@@ -83,7 +89,15 @@ def matrices(points, name="network", run=None):
               file=sys.stderr, flush=True)
     found = []
     for index, point in enumerate(points):
-        text = run("%s_%d" % (name, index), deck([point]))
+        for attempt, options in enumerate(RETRIES):
+            label = "%s_%d_%d" % (name, index, attempt)
+            try:
+                text = run(label, options + "\n" + deck([point]))
+                break
+            except spice.SimulationError as error:
+                print("%s failed (%s)" % (label, error), file=sys.stderr, flush=True)
+                if attempt == len(RETRIES) - 1:
+                    raise
         found += impedance_matrices(spice.measures(text), 1)
     return found
 

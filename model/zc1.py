@@ -71,7 +71,9 @@ def measure(code, trim, currents, name="zc1", run=None):
     """Rows of one code's table; a run that stops is repeated once at half the step.
 
     Trap stopped on the npn ("timestep too small") in one table of a full sign-off
-    run at 32 steps a cycle. A second failure is raised.
+    run at 32 steps a cycle. The repeat also goes to gmin stepping at once, which
+    solved an operating point that Newton had left unsolvable. A second failure is
+    raised.
     """
     run = run or spice.run
     label = "%s_b%d_t%d" % (name, code, trim)
@@ -82,7 +84,7 @@ def measure(code, trim, currents, name="zc1", run=None):
         print("%s failed (%s), repeating at %d steps a cycle"
               % (label, error, 2 * STEPS_PER_CYCLE), file=sys.stderr, flush=True)
         body, windows = deck(code, trim, currents, label + ".txt", steps=2 * STEPS_PER_CYCLE)
-        run(label + "_fine", body)
+        run(label + "_fine", ".options noopiter\n" + body)
     _, _, folder = spice.environment()
     data = spice.read_table(folder / (label + ".txt"))
     return analyse(data, currents, windows)

@@ -123,12 +123,13 @@ def test_a_failed_network_deck_is_run_one_point_a_deck(monkeypatch):
 
     def run(label, body):
         calls.append(label)
-        if label == "net":
+        if label in ("net", "net_1_0"):
             raise spice.SimulationError("AC operating point failed")
+        assert ("noopiter" in body) == (label == "net_1_1")
         return fake_network_log(1, offset=int(label.split("_")[1]))
 
     found = network.matrices([(8, 0), (8, 1), (8, 2)], "net", run=run)
-    assert calls == ["net", "net_0", "net_1", "net_2"]
+    assert calls == ["net", "net_0_0", "net_1_0", "net_1_1", "net_2_0"]
     assert [matrix[0, 0].real for matrix in found] == [100, 101, 102]
 
 
@@ -138,7 +139,7 @@ def test_a_point_that_fails_alone_fails(monkeypatch):
     monkeypatch.setattr(network.circuit, "stdcells", lambda: "cells.spice")
 
     def run(label, body):
-        if label in ("net", "net_1"):
+        if label == "net" or label.startswith("net_1_"):
             raise spice.SimulationError("AC operating point failed")
         return fake_network_log(1)
 

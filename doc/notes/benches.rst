@@ -91,3 +91,10 @@ benches now also sets rshunt=1e12, 1 Tohm from every node to ground, which is a
 thousandth of the switch leakage that sets the off plates at 105 C. With it the sample
 solves, and the ten fast samples give 3.46 to 3.52 ppm largest step
 (``signoff sim signoff/xtal.toml pulling --corner fast``, extracted core).
+
+The tenth mismatch sample at tt then failed in the same way at bias code 8: Newton
+from the solver's own guess left the gain npn's thermal node at NaN, and gmin and
+source stepping failed after it. The same point solved at once with noopiter or with
+gmin=1e-10, so a point that fails alone is tried with those options in turn, and a
+stopped Zc1 table is repeated with noopiter as well as at half the step. Such a sample
+costs about two minutes more than the others.
