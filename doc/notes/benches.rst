@@ -98,3 +98,14 @@ source stepping failed after it. The same point solved at once with noopiter or 
 gmin=1e-10, so a point that fails alone is tried with those options in turn, and a
 stopped Zc1 table is repeated with noopiter as well as at half the step. Such a sample
 costs about two minutes more than the others.
+
+Result
+------
+
+The CI run of 2026-12-25 on commit 6852a6b (`bash .ci/run` on a clean clone with an
+empty HOME, 8 cores) took 25 minutes and 164.5 CPU-minutes, against 42 minutes and 275
+CPU-minutes before, with the drawn core extracted and simulated in every bench, the
+low-ESR and bank benches and the layout checks added. Its bench wall times, added over
+corners and samples: pulling 40 minutes (30 samples, one of which needed the repeats
+above), osc 31, clamp 21, search 16, locus 15, trip 11, startup 7, power 7 (tt only),
+lowesr 6, and the rest under 2.

@@ -85,14 +85,14 @@ Budgets section of the architecture allots to an off bit. It adds about 1 pF to 
 node at code 0, so XFIXED was shrunk from 46.8 to 39.2 um (drawn in its old room) to
 bring C(0) back to about 5.1 pF, and it narrows the tuning range. The pulling rows
 still hold on the extracted core with their 10 mismatch samples at every corner
-(full ``signoff run signoff/xtal.toml`` of 2026-12-25 on commit 6b6fe37, clean clone):
+(CI run of 2026-12-25 on commit 6852a6b, clean clone):
 
 ======  ===========  ===========  ===============  ================
 Corner  Code 63      Code 0       Largest step     Smallest step
 ======  ===========  ===========  ===============  ================
-tt      -54.04 ppm   +83.39 ppm   3.559 ppm        1.146 ppm
-slow    -55.12 ppm   +87.24 ppm   3.564 ppm        1.195 ppm
-fast    -52.61 ppm   +79.05 ppm   3.539 ppm        1.083 ppm
+tt      -53.83 ppm   +83.05 ppm   3.543 ppm        1.142 ppm
+slow    -54.92 ppm   +86.89 ppm   3.548 ppm        1.192 ppm
+fast    -52.40 ppm   +78.70 ppm   3.523 ppm        1.079 ppm
 ======  ===========  ===========  ===============  ================
 
 Each cell is the worst of the 10 samples. The code 63 row keeps about 5 % at fast.

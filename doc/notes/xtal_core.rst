@@ -139,15 +139,17 @@ Negative resistance of the extracted core
 extracted core alone. The deck feeds IOUT and ICLAMP from the schematic of xtal_dac,
 loads IDET with a diode of the detector's input size and keeps the crystal board of
 the whole-oscillator benches. The detector and squarer inputs are not on XIN here,
-so these figures are higher than those of the whole oscillator. The run of
-2026-12-25 on commit 6b6fe37 gave:
+so these figures are higher than those of the whole oscillator. The CI run of
+2026-12-25 on commit 6852a6b gave:
 
-========  ===============  ================
+========  ===============  ==========================
 Row       Worst            Range over tt, slow, fast
-========  ===============  ================
-Code 0    410.2 ohm (fast) 410.2 to 453.0 ohm
-Code 63   399.8 ohm (slow) 399.8 to 463.0 ohm
-========  ===============  ================
+========  ===============  ==========================
+Code 0    410.5 ohm (fast) 410.5 to 452.6 ohm
+Code 63   398.5 ohm (slow) 398.5 to 461.7 ohm
+========  ===============  ==========================
+
+The cell's bounding box is 145,232 um2.
 
 Whole oscillator on the extracted core
 --------------------------------------

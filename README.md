@@ -52,39 +52,52 @@ modelled in model/search.py, which the search, power and main benches run.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Unless the row
-says otherwise it comes from the full `signoff run signoff/xtal.toml` of the CI run of
-2026-12-25 on a clean clone, at the tt, slow and fast corners. That run missed the
-pulling rows in one mismatch sample at fast, whose Zc1 run stopped on the npn. The
-pulling figures are therefore from one-bench runs, `signoff sim signoff/xtal.toml
-pulling --corner fast` with its 10 mismatch samples after the fix, and the same
-bench at tt and slow without mismatch (`--samples 0`). The detector rows are from `signoff sim
-signoff/xtal.toml trip --corner tt,slow,fast`.
+Unless a row says otherwise, every figure below comes from the full sign-off of the CI
+run of 2026-12-25 on commit 6852a6b (`bash .ci/run` on a clean clone with an empty
+HOME, 8 cores: 25 minutes and 164.5 CPU-minutes). The core is simulated as its
+extracted layout (Magic's extraction with parallel fingers merged, both banks
+included), and the DAC, detector and squarer as schematics. Rows marked model are the
+project's Python model fed by transistor figures from the same runs. Each figure is
+the worst over tt, slow and fast, and over the 10 fixed-seed mismatch samples where a
+row has them.
 
-| Row | Limit | Worst figure (corner) | Status |
-|---|---|---|---|
-| -Re{Zc} at full bias, trim code 0 | ≥ 300 ohm | 406 ohm (fast) | met |
-| -Re{Zc} at full bias, trim code 63 | ≥ 300 ohm | 371 ohm (slow) | met |
-| Zc locus against the C1, C2, C3 semicircle | ≤ 10 % | 3.9 % (fast) | met |
-| Steady base amplitude after the search | 70 to 150 mV | 89.0 to 95.4 mV | met |
-| Collector peak through enable, disable, re-enable and full-bias drive | ≤ 1.5 V | 1.37 V (slow) | met |
-| Pulling at code 63 and code 0 against mid code | ≤ -50 and ≥ +50 ppm | -57.5 ppm (fast) and +88.0 ppm (fast) | met in one-bench runs |
-| Largest and smallest pulling step | ≤ 4 ppm, ≥ 0 | 3.69 ppm (slow) and 1.55 ppm (slow) | met in one-bench runs |
-| CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV | 45 to 55 % | 49.0 % (fast, 70 mV) | met |
-| Enable to 70 mV from a 1 uV seed (model on transistor Zc1) | ≤ 2 ms (stretch 1 ms) | 0.65 ms (slow) | met |
-| Power at mid code after the search | ≤ 0.6 mW | 0.187 mW (tt) | met |
-| Closed-loop margin one code above / below the search result | ≥ 0 ohm | +13.5 ohm (slow) / +3.96 ohm (tt) | met |
-| CLKOUT edges per crystal period in the whole-circuit run | 1 | 1 | met |
-| Bias loop phase margin | ≥ 45 deg | 91.1 deg (fast) | met |
-| Enable to settled self-biased nodes | ≤ 100 us | 27.6 us (slow) | met |
-| AMPHI through enable, arm open | ≤ 0.5 V | 2.3 uV (slow) | met |
-| Off MSB switch drain on XOUT through enable | ≤ 1.32 V | 1.04 V (fast) | met |
-| Lowest amplitude between first trip and done | ≥ 70 mV | 79.6 mV (slow) | met |
-| Detector trip and release, 10 mismatch samples a corner | 77 to 93 mV | trip up to 94.8 mV (fast), release down to 76.7 mV (slow) | missed, pending |
-| Model steady amplitude against transistors | ≤ 15 % |  | not built, pending |
+| Row | Limit | Worst figure (corner) | Source | Status |
+|---|---|---|---|---|
+| -Re{Zc} at full bias, trim code 0 | at least 300 ohm | 414.9 ohm (fast) | extracted core | met |
+| -Re{Zc} at full bias, trim code 63 | at least 300 ohm | 396.0 ohm (slow) | extracted core | met |
+| Zc locus against the C1, C2, C3 semicircle | at most 10 % | 3.83 % (fast) | extracted core | met |
+| Steady base amplitude after the search | 70 to 150 mV | 88.9 mV (slow) to 95.0 mV (tt) | model on extracted Zc1 | met |
+| Collector peak through enable, disable, re-enable and full-bias drive | below 1.5 V | 1.234 V (slow) | extracted core | met |
+| Pulling at code 63 against mid code, 10 samples | at most -50 ppm | -52.4 ppm (fast) | model on extracted capacitance | met |
+| Pulling at code 0 against mid code, 10 samples | at least +50 ppm | +78.7 ppm (fast) | model on extracted capacitance | met |
+| Largest pulling step, 10 samples | at most 4 ppm | 3.548 ppm (slow) | model on extracted capacitance | met |
+| Smallest pulling step, 10 samples | at least 0 | 1.079 ppm (fast) | model on extracted capacitance | met |
+| CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV | 45 to 55 % | 49.04 % (fast, 70 mV) | extracted core | met |
+| Enable to 70 mV from a 1 uV seed | at most 2 ms (stretch 1 ms) | 0.602 ms (slow) | model on extracted Zc1 | met |
+| Power at mid code after the search | at most 0.6 mW | 0.181 mW (tt) | extracted core | met |
+| Closed-loop margin one code above the search result | at least 0 ohm | +9.53 ohm (slow), +13.86 ohm at tt | extracted core | met |
+| Closed-loop margin one code below the search result | at least 0 ohm | +5.19 ohm (tt) | extracted core | met |
+| CLKOUT edges per crystal period in the whole-circuit run | 1 | 1 | extracted core | met |
+| AMPHI rises in the whole-circuit run above the trip | 1 | 1 | extracted core | met |
+| Bias loop phase margin | at least 45 deg | 91.1 deg (fast) | extracted core | met |
+| Enable to settled self-biased nodes | at most 100 us | 26.7 us (slow) | extracted core | met |
+| AMPHI through enable, arm open | at most 0.5 V | 1.6 uV (tt) | extracted core | met |
+| Highest off plate of both banks through enable and full-bias drive | at most 1.32 V | 0.920 V (fast) | extracted core | met |
+| Highest off plate of one bank through enable, 10 samples at fast | at most 1.32 V | 0.905 V | schematic bank | met |
+| Detector trip, 10 samples a corner | 77 to 93 mV | 81.97 to 91.42 mV | schematic detector | met |
+| Detector release, 10 samples a corner | 77 to 93 mV | 78.52 to 88.23 mV | schematic detector | met |
+| Lowest amplitude between first trip and done | at least 70 mV | 80.6 mV (fast) | model on extracted Zc1 | met |
+| 20 ohm crystal at codes 16 and 31: collector | below 1.5 V | 1.078 V (slow, code 31) | extracted core | met |
+| 20 ohm crystal at codes 16 and 31: highest off plate | at most 1.32 V | 0.955 V (slow, code 31) | extracted core | met |
+| Model steady amplitude against transistors | at most 15 % | | | not built, pending |
+| Search logic bench, reset test and flow | | | | not built, pending |
 
-signoff/pending lists every row and part not yet met or built. The search RTL, the
-layout and the model bench are not built yet.
+The drawn core's own configuration (signoff/xtal_core.toml) ends in SIGNOFF PASS in
+the same run: zero DRC errors, an LVS match, -Re{Zc} of the extracted core alone at
+least 398.5 ohm at trim codes 0 and 63, and its planted fault caught. Its area is
+145,232 um2. signoff/pending lists every row and part not yet met or built: the search
+RTL with its bench, reset test and flow, the model bench, and the detector and wakeup
+cases of the crossings.
 
 ## Use
 
