@@ -67,7 +67,9 @@ The large-signal Zc1 tables of the search, osc and power benches were the next p
 about 50 s a code and six or seven codes a search. At 24 steps a cycle in place of 32,
 -Re{Zc1} of bias code 8 moved by at most 0.3 ohm between 43 and 175 mV on the
 schematic, but trap stopped with "timestep too small" on the extracted core in the same
-deck that passes at 32 steps, so the tables stay at 32. After the
+deck that passes at 32 steps, so the tables stay at 32. Each table also starts with
+2 us of no drive, and at 0.2 us -Re{Zc1} read 1.2 to 1.6 ohm high on the extracted
+core, because the circuit is not yet at rest there, so the 2 us stay. After the
 first trip a search never takes the base below the release level, so every code but
 full scale is now measured from 43 mV (100 uA of drive) up, five drive steps in place
 of eight. A code asked below its table fails the bench.
