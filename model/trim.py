@@ -12,7 +12,7 @@ WIDTH = 6
 
 
 # codes run directly to check the bit superposition, the MSB transition and the top;
-# on the drawn banks they agree within about 0.065 ppm, under 7% of the smallest step
+# on the drawn banks they agree within about 0.07 ppm, under 7% of the smallest step
 CHECK_CODES = (31, 63)
 CHECK_PPM = 0.1
 
