@@ -1,1 +1,1 @@
-"""Behavioural model and bench drivers of the lizard-xtal Pierce oscillator."""
+"""Equations of the lizard-xtal Pierce oscillator, after the course chapter on oscillators."""

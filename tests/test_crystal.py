@@ -4,15 +4,16 @@ import subprocess
 
 import pytest
 
-from model import harmonic, osc, pierce, spice
-from model.circuit import FREQUENCY, ROOT
+from benches import harmonic, preload, spice
+from model import pierce
+from benches.circuit import FREQUENCY, ROOT
 
 CYCLES = 400
 
 
 def free_decay(tmp_path, method):
     period = 1 / FREQUENCY
-    step = period / osc.STEPS_PER_CYCLE
+    step = period / preload.STEPS_PER_CYCLE
     deck = tmp_path / ("decay_%s.sp" % method)
     deck.write_text("""* bare crystal free decay
 .include %s

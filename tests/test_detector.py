@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import detector
-from model.spice import SimulationError
+from benches import detector
+from benches.spice import SimulationError
 
 VDDD = 1.2
 

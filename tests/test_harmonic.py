@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import harmonic
+from benches import harmonic
 
 F = 24e6
 

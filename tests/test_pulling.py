@@ -81,7 +81,7 @@ def bank_code(code, step=0.095e-12, base=5.1e-12):
 
 
 def test_superposition_rebuilds_every_code():
-    from model import network
+    from benches import network
     zero = pi_matrix(bank_code(0), bank_code(0), 3.25e-12, 3e-3)
     bits = [pi_matrix(bank_code(1 << b), bank_code(1 << b), 3.25e-12, 3e-3) for b in range(6)]
     for code in (3, 45, 63):
@@ -97,7 +97,7 @@ def test_superposition_rebuilds_every_code():
 
 
 def test_superposition_of_swapped_bits_differs():
-    from model import network
+    from benches import network
     zero = pi_matrix(bank_code(0), bank_code(0), 3.25e-12, 3e-3)
     bits = [pi_matrix(bank_code(1 << b), bank_code(1 << b), 3.25e-12, 3e-3) for b in range(6)]
     right = network.pi_network(network.superpose(zero, bits, 1), OMEGA)["c1"]
@@ -116,7 +116,7 @@ def fake_network_log(count, offset=0.0):
 
 
 def test_a_failed_network_deck_is_run_one_point_a_deck(monkeypatch):
-    from model import network, spice
+    from benches import network, spice
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     monkeypatch.setattr(network.circuit, "stdcells", lambda: "cells.spice")
     calls = []
@@ -134,7 +134,7 @@ def test_a_failed_network_deck_is_run_one_point_a_deck(monkeypatch):
 
 
 def test_a_point_that_fails_alone_fails(monkeypatch):
-    from model import network, spice
+    from benches import network, spice
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     monkeypatch.setattr(network.circuit, "stdcells", lambda: "cells.spice")
 

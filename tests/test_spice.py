@@ -1,6 +1,6 @@
 import pytest
 
-from model import spice
+from benches import spice
 
 
 def test_measures_take_the_last_value():

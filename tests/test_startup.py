@@ -33,7 +33,8 @@ def settle_table(folder):
 
 
 def test_a_stopped_settling_run_is_repeated_once(monkeypatch, tmp_path):
-    from model import spice, startup_bench
+    from benches import spice
+    from benches import startup as startup_bench
     monkeypatch.setattr(spice, "environment", lambda: (None, None, tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     calls = []
@@ -53,7 +54,8 @@ def test_a_stopped_settling_run_is_repeated_once(monkeypatch, tmp_path):
 
 
 def test_a_second_settling_stop_fails(monkeypatch, tmp_path):
-    from model import spice, startup_bench
+    from benches import spice
+    from benches import startup as startup_bench
     monkeypatch.setattr(spice, "environment", lambda: (None, None, tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     monkeypatch.setattr(startup_bench.circuit, "stdcells", lambda: "cells.spice")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import spice, zc1
+from benches import spice, zc1
 
 
 def fake_table(currents, steps):

@@ -224,7 +224,7 @@ large-signal transconductance (Gm1 falling as 1/x) ends the growth. The base the
 swings far below VSS and the collector and the off bank plates follow.
 
 The large-signal Zc1 at trim code 0 falls to 20 ohm only at these arm currents
-(model/zc1.py's measurement driven to 1.5 mA in a one-off run, 64 steps and 60
+(benches/zc1.py's measurement driven to 1.5 mA in a one-off run, 64 steps and 60
 settling cycles a drive step, schematic, core without the limiter):
 
 ====== ====== ============ =====================

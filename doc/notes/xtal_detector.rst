@@ -68,8 +68,8 @@ VSS    supply    Ground
 Results
 -------
 
-Trip and release come from the trip bench (``model/trip_bench.py``, which runs
-the deck of ``model/detector.py``). The testbench drives XIN through 2 kohm
+Trip and release come from the trip bench (``benches/trip.py``, which runs
+the deck of ``benches/detector.py``). The testbench drives XIN through 2 kohm
 from 0.8 V plus a 24 MHz sine. The sine holds 60 mV through the enable
 blanking and rises to 70 mV at 22 us. From there its envelope ramps up at
 0.625 mV/us until AMPHI rises, turns at once, and ramps down at the same rate

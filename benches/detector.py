@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from model.spice import WRDATA, SimulationError, corner_param, environment, read_table, run
-from model.circuit import stdcells
+from .spice import WRDATA, SimulationError, corner_param, environment, read_table, run
+from .circuit import stdcells
 
 NAME = "detector"
 TABLE = "detector.txt"

@@ -2,7 +2,9 @@
 
 import sys
 
-from . import detector, osc, pulling, sequence, spice
+from model import pulling
+
+from . import detector, preload, sequence, spice
 
 MEASURE_CYCLES = 100
 
@@ -14,8 +16,8 @@ def main():
     code = trace.result
     steady = sequence.steady(tables, code, rm)
     current = tables.current_for(code, steady)
-    data, window = osc.simulate(code, trim, current, rm, "power", MEASURE_CYCLES)
-    total = osc.power(data, window, spice.corner_param("vdd"), spice.corner_param("vddd"))
+    data, window = preload.simulate(code, trim, current, rm, "power", MEASURE_CYCLES)
+    total = preload.power(data, window, spice.corner_param("vdd"), spice.corner_param("vddd"))
     print("code %d at %.1f mV: %.1f uW" % (code, 1e3 * steady, 1e6 * total), file=sys.stderr)
     print("total_mw = %.4g" % (1e3 * total))
 

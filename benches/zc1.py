@@ -139,5 +139,5 @@ class Tables:
 
 
 def _interpolator(table):
-    from .search import interpolator
+    from model.search import interpolator
     return interpolator(table)

@@ -4,7 +4,9 @@ import sys
 
 import numpy as np
 
-from . import circuit, pierce, pulling, search, trim, zc1
+from model import pierce, pulling, search
+
+from . import circuit, trimcode, zc1
 
 CHECK_PPM = 2.0
 # drive steps that bracket the steady amplitude of the checked code (about 150 mV
@@ -25,16 +27,16 @@ def large_signal_pulling(code, trim_code, rm=pierce.RM):
 
 
 def main():
-    rows, pull = trim.pulling_table(name="pulling")
+    rows, pull = trimcode.pulling_table(name="pulling")
     for code in (0, 1, 31, 32, 33, 62, 63):
         row = rows[code]
         print("code %2d: C1 %.3f pF, C2 %.3f pF, C3 %.3f pF, pulling %+.1f ppm" % (
             code, 1e12 * row["c1"], 1e12 * row["c2"], 1e12 * row["c3"], 1e6 * pull[code]),
             file=sys.stderr)
-    amplitude, check = large_signal_pulling(trim.BIAS_CODE, pulling.MID_CODE)
+    amplitude, check = large_signal_pulling(trimcode.BIAS_CODE, pulling.MID_CODE)
     difference = 1e6 * (check - pull[pulling.MID_CODE])
     print("code %d bias %d: large-signal Zc1 at %.1f mV gives %+.2f ppm against the circle"
-          % (pulling.MID_CODE, trim.BIAS_CODE, 1e3 * amplitude, difference), file=sys.stderr)
+          % (pulling.MID_CODE, trimcode.BIAS_CODE, 1e3 * amplitude, difference), file=sys.stderr)
     if abs(difference) > CHECK_PPM:
         raise SystemExit("large-signal check off by %.2f ppm" % difference)
     for name, value in pulling.figures(pull).items():

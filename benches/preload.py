@@ -7,7 +7,9 @@ Rm + 2 Lm sigma, with sigma the growth rate of the arm current's peaks.
 
 import numpy as np
 
-from . import circuit, harmonic, pierce, spice
+from model import pierce
+
+from . import circuit, harmonic, spice
 
 KICK_CYCLES = 40
 SETTLE_CYCLES = 50

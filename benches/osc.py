@@ -2,7 +2,7 @@
 
 import sys
 
-from . import detector, osc, sequence, spice
+from . import detector, preload, sequence, spice
 
 # The growing code is preloaded 6% above the trip, so its run asks AMPHI to rise, at
 # the cost of a slightly lower margin. At 4% the slow corner's comparator switched
@@ -30,10 +30,10 @@ def main():
     for code, sign, figure in ((result + 1, 1, "grow_margin_ohm"),
                                (result - 1, -1, "decay_margin_ohm")):
         current = tables.current_for(code, PRELOAD[sign] * levels[0])
-        data, window = osc.simulate(code, trim, current, rm, "osc")
-        rneg = osc.closed_loop(data, window, rm)
-        ratio = osc.clock_ratio(data, window, vddd)
-        state = osc.detector_state(data, window, vddd, levels)
+        data, window = preload.simulate(code, trim, current, rm, "osc")
+        rneg = preload.closed_loop(data, window, rm)
+        ratio = preload.clock_ratio(data, window, vddd)
+        state = preload.detector_state(data, window, vddd, levels)
         print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period, "
               "base %.1f mV, AMPHI %s then %s, expected %s" % (
                   code, rneg, ratio, 1e3 * state[0], LEVELS[state[3]], LEVELS[state[1]],
@@ -45,7 +45,7 @@ def main():
     for name, value in figures.items():
         print("%s = %.4g" % (name, value))
     print("clock_edges_per_period = %.6g" % worst_ratio(ratios))
-    print("amphi_agrees = %d" % osc.agreement(states))
+    print("amphi_agrees = %d" % preload.agreement(states))
 
 
 if __name__ == "__main__":

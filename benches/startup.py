@@ -4,7 +4,9 @@ import sys
 
 import numpy as np
 
-from . import circuit, harmonic, spice, startup, zc1
+from model import startup
+
+from . import circuit, harmonic, spice, zc1
 
 SEED = 1e-6
 TARGET = 70e-3

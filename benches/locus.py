@@ -4,7 +4,9 @@ import sys
 
 import numpy as np
 
-from . import circuit, network, pierce
+from model import pierce
+
+from . import circuit, network
 
 TRIMS = (0, 63)
 

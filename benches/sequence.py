@@ -3,7 +3,9 @@
 import os
 import sys
 
-from . import pierce, search, trim, zc1
+from model import pierce, search
+
+from . import trimcode, zc1
 
 # wait pin at the 32 MHz search clock: four relaxation times of a 60 ohm crystal,
 # three times that for 20 ohm
@@ -25,7 +27,7 @@ def run(detector_levels, trim_code=None, name="search"):
     """Trim, then the search's sequence on the envelope; returns (trace, tables, trim)."""
     rm = motional_resistance()
     if trim_code is None:
-        trim_code = trim.code(name + "_trim")
+        trim_code = trimcode.code(name + "_trim")
     log("trim code %d" % trim_code)
     trip, release = detector_levels
     log("detector trip %.1f mV, release %.1f mV" % (1e3 * trip, 1e3 * release))

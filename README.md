@@ -129,8 +129,8 @@ bench at the crossings of the operating ranges. Neither is part of `make test`.
 | Folder | Contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
-| benches/ | plain ngspice benches, the crystal and board model |
-| model/ | the Python model and the command benches that call it |
+| benches/ | plain ngspice benches, the crystal and board model, and the command benches in Python (`python -m benches.osc` and so on) with their ngspice runner and Zc1 tables |
+| model/ | the Python model: the chapter's equations, one subject a file |
 | layout/ | the Magic scripts of the drawn core and its bank, the GDS and netlist steps after Magic, the own rule check, and the picture script |
 | signoff/ | the two sign-off configurations, their copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
