@@ -1,7 +1,7 @@
 """Linear network of the oscillator seen by the motional arm.
 
-Two small-signal current injections at 24 MHz, into XIN and into XOUT, give the
-impedance matrix. Its inverse is the pi network of the course chapter's Pierce
+An S-parameter run at 24 MHz with ports at XIN and XOUT gives the impedance
+matrix. Its inverse is the pi network of the course chapter's Pierce
 analysis: C1 and C2 to ground, C3 across, and the transconductance gm.
 """
 
@@ -15,28 +15,32 @@ from . import circuit, spice
 def deck(points):
     """Deck body that prints Z11, Z21, Z12 and Z22 for each (code, trim) point."""
     vddd = spice.corner_param("vddd")
-    control = [".control", "save v(xin) v(xout)"]
+    control = [".control"]
     for index, (code, trim) in enumerate(points):
-        control.append(circuit.alter(code, trim, vddd))
-        for port, (first, second) in (("1", (1, 0)), ("2", (0, 1))):
-            control += [
-                "alter iin acmag=%d" % first,
-                "alter iout acmag=%d" % second,
-                "ac lin 1 %g %g" % (circuit.FREQUENCY, circuit.FREQUENCY),
-                "let zre1 = real(v(xin))",
-                "let zim1 = imag(v(xin))",
-                "let zre2 = real(v(xout))",
-                "let zim2 = imag(v(xout))",
-                "echo \"z1%s_re_%d = $&zre1\"" % (port, index),
-                "echo \"z1%s_im_%d = $&zim1\"" % (port, index),
-                "echo \"z2%s_re_%d = $&zre2\"" % (port, index),
-                "echo \"z2%s_im_%d = $&zim2\"" % (port, index),
-            ]
+        control += [circuit.alter(code, trim, vddd),
+                    "sp lin 1 %g %g" % (circuit.FREQUENCY, circuit.FREQUENCY)]
+        for row in (1, 2):
+            for column in (1, 2):
+                name = "z_%d_%d" % (row, column)
+                control += [
+                    "let zre = real(%s)" % name,
+                    "let zim = imag(%s)" % name,
+                    "echo \"z%d%d_re_%d = $&zre\"" % (row, column, index),
+                    "echo \"z%d%d_im_%d = $&zim\"" % (row, column, index),
+                ]
     control.append(".endc")
-    return circuit.oscillator(*points[0]) + """
-Iin 0 xin dc 0 ac 1
-Iout 0 xout dc 0 ac 0
-""" + "\n".join(control)
+    return circuit.oscillator(*points[0]) + PORTS + "\n".join(control)
+
+
+# One S-parameter run gives both columns of the matrix from one operating point,
+# where two .ac injections needed two. The 1 mF couplings keep the ports off the
+# bias; with 1 F the matrix's conditioning moved Z by 3e-5.
+PORTS = """
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Cport1 port1 xin 1m
+Vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+Cport2 port2 xout 1m
+"""
 
 
 def impedance_matrices(values, count):
