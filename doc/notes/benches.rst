@@ -63,6 +63,17 @@ ppm against the circle at tt (limit 2 ppm). The start-up bench's full-scale tabl
 stop at 210 uA of drive (about 90 mV of base amplitude), past the 70 mV that the
 envelope is integrated to, and the bench fails if a table ends below it.
 
+Every network point then still took two operating points, one for each .ac
+injection. The network runs now use one S-parameter analysis a point (``sp``, with
+ports at XIN and XOUT coupled through 1 mF), which gives the whole impedance matrix
+from one operating point. The locus bench at tt on the extracted core printed the same
+C1, C2, C3 and Zc of every code to the printed digits and the same 3.236 % deviation,
+in 1.9 minutes against 3.8 (``signoff sim signoff/xtal.toml locus --corner tt``). A
+nominal pulling run at tt took 36 s against about 80 s a sample before, with -53.89 and
++83.12 ppm at the ends and steps of 1.149 to 3.52 ppm. With 1 F couplings the
+matrix's conditioning moved Z by about 3e-5 of its value, and with 1 mF it matched the
+two-injection run.
+
 The large-signal Zc1 tables of the search, osc and power benches were the next pole, at
 about 50 s a code and six or seven codes a search. At 24 steps a cycle in place of 32,
 -Re{Zc1} of bias code 8 moved by at most 0.3 ohm between 43 and 175 mV on the
