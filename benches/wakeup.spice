@@ -34,8 +34,10 @@ Xclk2 clk_b2 clkout vddd 0 sg13g2_inv_1
 Xclk3 clk_b3 clkout vddd 0 sg13g2_inv_1
 
 * the motional arm is open, so gear can serve and rides through the enable edge;
-* the disabled operating point needs more Newton iterations with the npn off
-.options method=gear itl1=500
+* the disabled operating point needs more Newton iterations with the npn off;
+* with slow transistors against fast passives at -40 C the default trtol stopped
+* gear on the gain npn 6.4 us after enable, and trtol=1 rides through
+.options method=gear itl1=500 trtol=1
 .control
 save v(xin) v(xout) v(amphi) v(xosc.xsq.in) v(xosc.xdet.hold) v(xosc.xdet.ref)
 tran 5n 151u 0 20n
