@@ -1,21 +1,9 @@
-"""Wake-up bias search run on the crystal's envelope.
+"""Wake-up bias search on the crystal's envelope.
 
 The envelope obeys dA/dt = A (Rneg(A) - Rm) / (2 Lm) ("Oscillation start-up time",
 with the large-signal Rneg of "Non-linear effects"), where Rneg(A) is the applied
-bias code's large-signal negative resistance. The sequence is the one the search
-logic runs, one tick (64 clocks) at a time:
-
-1. bias at full scale (31) when en rises, amp_hi ignored for the blanking time;
-2. wait for amp_hi, or the start-up time-out of 65,535 ticks;
-3. successive approximation from the MSB. Each trial code is held for the wait,
-   and ends at once when amp_hi falls: the trial failed, the last passing code is
-   restored until amp_hi is high again, and the next bit is tried. A trial that
-   keeps amp_hi high for the whole wait passes;
-4. the last passing code is held for one more wait and stepped up one code while
-   amp_hi is low, up to 31; then done.
-
-Trial codes are the largest failing code with one more bit set, so code 0 is never
-applied, and the result is the smallest code that passed.
+bias code's large-signal negative resistance. Logic is the search's state machine,
+stepped once a tick (64 clocks) exactly as the RTL steps it.
 """
 
 import math
@@ -28,21 +16,19 @@ from . import pierce
 TICK_CLOCKS = 64
 TIMEOUT_TICKS = 65535
 FULL_SCALE = 31
+BLANK_TICKS = 50
+INTERVAL_WAITS = 8
 
 
 @dataclass
 class Timing:
     clock_hz: float = 32e6
     wait_ticks: int = 1100
-    blank_s: float = 100e-6
+    blank_ticks: int = BLANK_TICKS
 
     @property
     def tick_s(self):
         return TICK_CLOCKS / self.clock_hz
-
-    @property
-    def blank_ticks(self):
-        return int(math.ceil(self.blank_s / self.tick_s))
 
 
 @dataclass
@@ -78,6 +64,138 @@ class Trace:
     timed_out: bool = False
 
 
+class Logic:
+    """The search's state machine; step() is one tick with amp_hi as synchronised."""
+
+    def __init__(self, wait_ticks, blank_ticks=BLANK_TICKS):
+        self.wait_ticks = wait_ticks
+        self.blank_ticks = blank_ticks
+        self.failing = 0
+        self.passing = FULL_SCALE
+        self.bit = 0
+        self.stayed_high = False
+        self.high_waits = 0
+        self.disable()
+
+    def disable(self):
+        self.state = "idle"
+        self.code = 0
+        self.done = False
+        self.count = 0
+
+    def enable(self):
+        if self.state == "idle":
+            self.state = "blank"
+            self.code = FULL_SCALE
+            self.count = 0
+
+    def step(self, seen):
+        """One tick; returns an event tuple or None."""
+        count = self.count + 1
+        # a wait of zero ticks acts as one
+        over = count >= self.wait_ticks
+        state = self.state
+        event = None
+        if state == "blank":
+            self.count = count
+            if count == self.blank_ticks:
+                self.state = "wait"
+                self.count = 0
+        elif state == "wait":
+            self.count = count
+            if seen:
+                self.state = "trial"
+                self.count = 0
+                self.failing, self.passing, self.bit = 0, FULL_SCALE, 4
+                self.code = 1 << 4
+                event = ("trip",)
+            elif count == TIMEOUT_TICKS:
+                self._finish()
+                event = ("timeout",)
+        elif state == "trial":
+            if not seen:
+                event = ("trial", self.code, False)
+                self.state = "restore"
+                self.count = 0
+                self.failing = self.code
+                self.code = self.passing
+            elif over:
+                event = ("trial", self.code, True)
+                self.passing = self.code
+                self.count = 0
+                self._next_bit()
+            else:
+                self.count = count
+        elif state == "restore":
+            # the last passing code is held for one wait, whatever amp_hi does
+            self.count = count
+            if over:
+                self.count = 0
+                self._next_bit()
+        elif state == "verify":
+            self.count = count
+            if over:
+                self.count = 0
+                event = ("verify", self.code, seen)
+                if seen or self.code == FULL_SCALE:
+                    self._finish()
+                else:
+                    self.code += 1
+        elif state == "track":
+            self._track(seen, count, over)
+        elif state == "lower":
+            if not seen:
+                event = ("lower", self.code, False)
+                self.state = "track"
+                self.count = 0
+                self.stayed_high = True
+                self.code += 1
+            else:
+                self.count = count
+                if over:
+                    event = ("lower", self.code, True)
+                    self.state = "track"
+                    self.count = 0
+                    self.stayed_high = True
+        return event
+
+    def _next_bit(self):
+        if self.bit == 0:
+            self.state = "verify"
+            return
+        self.bit -= 1
+        self.state = "trial"
+        self.code = self.failing | (1 << self.bit)
+
+    def _finish(self):
+        self.state = "track"
+        self.count = 0
+        self.done = True
+        self.stayed_high = True
+        self.high_waits = 0
+
+    def _track(self, seen, count, over):
+        self.count = count
+        stayed_high = self.stayed_high and seen
+        self.stayed_high = stayed_high
+        if not over:
+            return
+        self.count = 0
+        self.stayed_high = True
+        if not seen:
+            self.high_waits = 0
+            if self.code != FULL_SCALE:
+                self.code += 1
+        elif not stayed_high:
+            self.high_waits = 0
+        elif self.high_waits == INTERVAL_WAITS - 1 and self.code != 1:
+            self.state = "lower"
+            self.high_waits = 0
+            self.code -= 1
+        elif self.high_waits != INTERVAL_WAITS - 1:
+            self.high_waits += 1
+
+
 class Envelope:
     """Base amplitude under a bias code, advanced one tick at a time."""
 
@@ -89,77 +207,42 @@ class Envelope:
         self.amplitude = seed
         self.code = FULL_SCALE
         self.time = 0.0
-        self.synchronised = [False, False]
-        self.trace = Trace()
 
-    def tick(self):
-        """Advance one tick and return amp_hi as the logic sees it."""
+    def advance(self):
+        """Advance one tick under the present code; returns the detector's output."""
         sigma = pierce.growth_rate(self.rneg(self.code, self.amplitude), self.rm)
         self.amplitude *= math.exp(sigma * self.timing.tick_s)
         self.time += self.timing.tick_s
-        raw = self.detector.sense(self.amplitude)
-
-        # two flip-flops, shorter than a tick, so amp_hi arrives one tick late
-        seen = self.synchronised[-1]
-        self.synchronised = [raw, self.synchronised[0]]
-        trace = self.trace
-        trace.time.append(self.time)
-        trace.code.append(self.code)
-        trace.amplitude.append(self.amplitude)
-        trace.amp_hi.append(seen)
-        return seen
-
-    def hold(self, ticks, stop_on_fall=False):
-        """Hold the present code; True if amp_hi stayed high, or rose when waiting for it."""
-        for _ in range(ticks):
-            high = self.tick()
-            if stop_on_fall and not high:
-                return False
-        return high
-
-    def wait_high(self, limit=TIMEOUT_TICKS):
-        for _ in range(limit):
-            if self.tick():
-                return True
-        return False
+        return self.detector.sense(self.amplitude)
 
 
 def run(rneg, detector, timing, rm=pierce.RM, seed=1e-6):
-    """Run the whole sequence; returns the trace with the result code."""
+    """Run the search from enable to done; returns the trace with the result code."""
     envelope = Envelope(rneg, detector, timing, rm, seed)
-    trace = envelope.trace
+    logic = Logic(timing.wait_ticks, timing.blank_ticks)
+    trace = Trace()
+    logic.enable()
 
-    envelope.hold(timing.blank_ticks)
-    if not envelope.wait_high():
-        trace.timed_out = True
-        trace.result = FULL_SCALE
-        trace.done = envelope.time
-        return trace
-    trace.first_trip = envelope.time
-
-    failing, passing = 0, FULL_SCALE
-    for bit in reversed(range(5)):
-        trial = failing | (1 << bit)
-        if trial >= passing:
+    # amp_hi reaches the logic through two flip-flops, so it is seen one tick late
+    seen = False
+    while not logic.done:
+        envelope.code = logic.code
+        raw = envelope.advance()
+        event = logic.step(seen)
+        trace.time.append(envelope.time)
+        trace.code.append(envelope.code)
+        trace.amplitude.append(envelope.amplitude)
+        trace.amp_hi.append(seen)
+        seen = raw
+        if event is None:
             continue
-        envelope.code = trial
-        passed = envelope.hold(timing.wait_ticks, stop_on_fall=True)
-        trace.trials.append((envelope.time, trial, passed))
-        if passed:
-            passing = trial
-            continue
-        failing = trial
-        envelope.code = passing
-        envelope.wait_high()
-
-    envelope.code = passing
-    while True:
-        held = envelope.hold(timing.wait_ticks)
-        trace.trials.append((envelope.time, envelope.code, held))
-        if held or envelope.code == FULL_SCALE:
-            break
-        envelope.code += 1
-    trace.result = envelope.code
+        if event[0] == "trip":
+            trace.first_trip = envelope.time
+        elif event[0] == "timeout":
+            trace.timed_out = True
+        else:
+            trace.trials.append((envelope.time,) + event[1:])
+    trace.result = logic.code
     trace.done = envelope.time
     return trace
 

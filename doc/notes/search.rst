@@ -3,9 +3,10 @@ Wake-up search notes
 
 The search sequence is modelled in model/search.py and runs on the envelope
 equation, fed by each visited code's large-signal -Re{Zc1}(A) from the whole
-oscillator on transistors. The search RTL is not written yet, and it must follow
-the same sequence: blanking after enable, trials that end as soon as amp_hi falls,
-a return to the last passing code, and a result that is never code 0.
+oscillator on transistors. The model steps the same state machine as the search
+RTL (see the search logic notes): blanking after enable, trials that end as soon
+as amp_hi falls, a return to the last passing code for one wait, and a result that
+is never code 0.
 
 20 ohm crystal
 --------------
