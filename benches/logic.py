@@ -1,4 +1,4 @@
-"""Logic bench: the search RTL's cases against the model, and its reset test."""
+"""Search logic bench"""
 
 import contextlib
 import json

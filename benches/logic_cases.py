@@ -1,4 +1,4 @@
-"""Search logic cases and their checks."""
+"""Search logic cases and their checks"""
 
 import tomllib
 from dataclasses import dataclass, field

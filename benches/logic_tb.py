@@ -1,4 +1,4 @@
-"""Search logic testbench: the RTL in a closed loop with the crystal's envelope."""
+"""Search logic testbench"""
 
 import json
 import os

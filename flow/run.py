@@ -1,4 +1,4 @@
-"""Search logic through the stock OpenROAD flow."""
+"""Stock flow run of the search logic"""
 
 import os
 import re
