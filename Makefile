@@ -7,7 +7,7 @@ BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/xtal_core.gds
 
-.PHONY: setup test unit signoff main pending rm20 crossings gds layout rules plot $(BENCHES)
+.PHONY: setup test unit signoff main pending rm20 crossings gds layout rules plot trim trim-table plots $(BENCHES)
 
 setup: .venv/.ready
 
@@ -70,3 +70,18 @@ rm20: setup
 # Run each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: setup layout
 	signoff run -j 2 crossings/xtal_crossings.toml
+
+# Store the fixed trim table from the extracted core at tt with no mismatch
+trim-table: setup
+	signoff sim $(CONFIG) trimtable --corner tt
+	$(PYTHON) -m benches.trim store build/signoff/xtal.sim.trimtable/spec/trimtable/tt/pulling_table.txt \
+		doc/trim_table.txt
+
+# Trim 10 mismatch samples a corner with crystals 30 ppm either side (outside CI)
+trim: setup
+	signoff sim -j 2 $(CONFIG) trim --corner tt,slow,fast --samples 10
+	$(PYTHON) -m benches.trim summary build/signoff/xtal.sim.trim/spec/trim tt,slow,fast 10
+
+# Draw the document plots from the run folders of the locus, startup, trimtable and trim benches
+plots: setup
+	$(PYTHON) doc/plots.py

@@ -6,13 +6,17 @@ import numpy as np
 
 from model import pierce
 
-from . import circuit, network
+from . import circuit, network, spice
 
 TRIMS = (0, 63)
+LOCUS_TABLE = "locus.txt"
 
 
-def deviation(trim):
-    """Largest radial distance of the measured locus from its circle, in percent."""
+def deviation(trim, table):
+    """Largest radial distance of the measured locus from its circle, in percent.
+
+    Each code's Zc and the zero-bias C1, C2 and C3 are added to table for the plots.
+    """
     points = [(0, trim)] + [(code, trim) for code in range(1, 32)]
     rows = network.measure(points, "locus_t%d" % trim)
     zero = rows[0]
@@ -24,11 +28,18 @@ def deviation(trim):
     for code, (z, share) in enumerate(zip(measured, distance), start=1):
         print("trim %d code %2d: Zc %8.1f %+9.1fj ohm, radial %+6.2f%%" % (
             trim, code, z.real, z.imag, 100 * share), file=sys.stderr)
+        table.append((trim, code, z.real, z.imag,
+                      1e12 * zero["c1"], 1e12 * zero["c2"], 1e12 * zero["c3"]))
     return 100 * np.max(np.abs(distance))
 
 
 def main():
-    worst = max(deviation(trim) for trim in TRIMS)
+    table = []
+    worst = max(deviation(trim, table) for trim in TRIMS)
+    _, _, folder = spice.environment()
+    lines = ["trim code re_ohm im_ohm c1_pf c2_pf c3_pf"]
+    lines += [" ".join("%.9g" % value for value in row) for row in table]
+    (folder / LOCUS_TABLE).write_text("\n".join(lines) + "\n")
     print("deviation_pct = %.4g" % worst)
 
 

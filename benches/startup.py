@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import startup
+from model import pierce, startup
 
 from . import circuit, harmonic, spice, zc1
 
@@ -14,6 +14,8 @@ TARGET = 70e-3
 CURRENTS = (2e-6, 25e-6, 60e-6, 100e-6, 150e-6, 210e-6)
 TRIMS = (0, 63)
 FULL_SCALE = 31
+ENVELOPE_TABLE = "envelope.txt"
+ENVELOPE_POINTS = 200
 
 
 def settle_deck(trim, options):
@@ -46,8 +48,19 @@ def bias_settling(trim):
     return harmonic.settling_time(data["time"], data["v(xin)"], 1e-6, 5e-3)
 
 
+def envelope_rows(trim, rneg, settle):
+    """Time, amplitude and -Re{Zc1} along the envelope, for the plots."""
+    amplitude = np.geomspace(SEED, TARGET, ENVELOPE_POINTS)
+    resistance = np.array([rneg(value) for value in amplitude])
+    rate = 2 * pierce.LM / (resistance - pierce.RM)
+    steps = np.diff(np.log(amplitude)) * (rate[1:] + rate[:-1]) / 2
+    time = settle + np.concatenate([[0.0], np.cumsum(steps)])
+    return [(trim, t, a, r) for t, a, r in zip(time, amplitude, resistance)]
+
+
 def main():
     times = []
+    envelope_table = []
     for trim in TRIMS:
         tables = zc1.Tables(trim, CURRENTS, name="startup")
         rows = tables.table(FULL_SCALE)
@@ -60,6 +73,11 @@ def main():
         print("trim %d: bias settles in %.2f us, envelope %.3f ms" % (
             trim, 1e6 * settle, 1e3 * envelope), file=sys.stderr)
         times.append(settle + envelope)
+        envelope_table += envelope_rows(trim, lambda a: tables.rneg(FULL_SCALE, a), settle)
+    _, _, folder = spice.environment()
+    lines = ["trim time_s amplitude_v rneg_ohm"]
+    lines += [" ".join("%.9g" % value for value in row) for row in envelope_table]
+    (folder / ENVELOPE_TABLE).write_text("\n".join(lines) + "\n")
     print("time_ms = %.4g" % (1e3 * max(times)))
 
 

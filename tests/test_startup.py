@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from model import pierce, startup
@@ -66,3 +67,15 @@ def test_a_second_settling_stop_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         startup_bench.bias_settling(0)
+
+
+def test_envelope_rows_follow_the_log_law():
+    from benches import startup as startup_bench
+    rows = startup_bench.envelope_rows(0, lambda a: 300.0, 5e-6)
+    trims, time, amplitude, rneg = (np.array(column) for column in zip(*rows))
+    assert np.all(trims == 0) and np.all(rneg == 300.0)
+    assert time[0] == pytest.approx(5e-6)
+    assert amplitude[0] == pytest.approx(startup_bench.SEED)
+    assert amplitude[-1] == pytest.approx(startup_bench.TARGET)
+    expected = 5e-6 + 2 * pierce.LM / 240.0 * np.log(amplitude / amplitude[0])
+    assert np.allclose(time, expected, rtol=1e-9)
