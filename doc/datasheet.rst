@@ -1,0 +1,414 @@
+xtal_osc 24 MHz crystal oscillator
+==================================
+
+xtal_osc is a 24 MHz Pierce crystal oscillator hard macro on IHP SG13G2. It is
+meant as the reference clock of a processor that turns it off while it sleeps, so
+it starts within 2 ms of enable and then runs at a low, safe amplitude. A single
+npn13G2 in common emitter drives the crystal between XIN and XOUT. A 5-bit bias DAC
+sets its current, a series clamp holds the collector below 1.5 V, and two 6-bit
+capacitor banks set the load and with it the frequency. A peak detector tells the
+search logic whether the base amplitude is above its threshold, and a squarer turns
+the sine at XIN into CLKOUT in the 1.2 V domain.
+
+The core (the npn, its feedback resistor, the clamp, the enable devices and both
+banks) is a drawn cell. The DAC, detector and squarer are so far simulated as
+schematics with estimated wire loads. The successive-approximation search logic
+that drives B[4:0] is not built yet.
+
+Pins
+----
+
+=========== ====== ====================================================================
+Pin         Dir    Function
+=========== ====== ====================================================================
+VDDA        supply core, DAC and detector supply, 3.0 to 3.6 V
+VDDD        supply logic inputs and CLKOUT, 1.08 to 1.32 V
+VSS         supply ground
+XIN         analog crystal pin at the base, also loaded by bank C1
+XOUT        analog crystal pin at the collector, also loaded by bank C2
+IBIAS       in     PTAT reference current sunk from the pin, 10 uA at 27 C
+EN          in     enable, VDDD level; low turns the oscillator off
+T0 to T5    in     trim code, VDDD level, T0 the LSB; the same code sets both banks
+B0 to B4    in     bias code from the search logic, VDDD level, B0 the LSB
+AMPHI       out    high while the base amplitude is above the detector's threshold
+CLKOUT      out    24 MHz clock in the VDDD domain, low while disabled
+=========== ====== ====================================================================
+
+Operation
+---------
+
+Enable
+~~~~~~
+
+While EN is low the DAC cuts the core's current, XIN, XOUT and the clamp gate are
+pulled to VSS, every bank switch is held on and CLKOUT is low. When you raise EN,
+the self-biased nodes (core base, squarer input, detector) settle within 100 us, and
+AMPHI stays low during that time. The search logic must hold the bias code at full
+scale (31) from the rising edge of EN.
+
+Wake search
+~~~~~~~~~~~
+
+At full scale the circuit's negative resistance is far above the crystal's motional
+resistance, so the oscillation grows from noise and reaches 70 mV of base amplitude
+within 0.602 ms at the worst corner. The search logic ignores AMPHI for 100 us after
+EN rises and then waits for it. Once the detector trips, the logic runs a
+successive-approximation search for the smallest bias code whose steady amplitude
+stays above the detector's threshold (77 to 93 mV). Each trial is held for a number
+of ticks set on its wait pin (64 clock cycles a tick), which must cover four
+relaxation times of the amplitude: 1,100 ticks at a 32 MHz search clock for a 60 ohm
+crystal and 3,300 ticks for a 20 ohm one. After the search the result is held once
+more and stepped up one code while AMPHI is low. The search is done about 15 ms after
+the first trip with a 60 ohm crystal. CLKOUT is usable from the first trip on,
+because the base amplitude stays above 70 mV throughout the search (80.6 mV at
+worst).
+
+Tracking
+~~~~~~~~
+
+The amplitude of a fixed bias code scales with absolute temperature, so after the
+search the logic keeps tracking. While AMPHI is low it steps the code up one a wait,
+up to 31. After AMPHI has been high for a whole interval it tries one code lower for
+one wait and keeps it only if AMPHI stays high throughout. If the detector never
+trips, the code stays at 31.
+
+Trim code
+~~~~~~~~~
+
+The trim code sets the load capacitance and is static. You set it once per part on
+the production tester from a count of CLKOUT at code 32, as described in the
+production trim guide. A higher code gives a lower frequency. Over the corners and
+mismatch samples the range is at least +78.7 and -52.4 ppm about code 32, in steps
+of 1.079 to 3.548 ppm.
+
+Crystal and board
+-----------------
+
+Every figure below is taken with this bench model of the crystal and board. A
+crystal with a lower motional resistance is legal.
+
+========================== ======================================================
+Element                    Value
+========================== ======================================================
+Motional Cm, Rm            5 fF, 60 ohm (worst case)
+Motional Lm                8.8011 mH, series resonance 23.992004 MHz
+Shunt C0                   3 pF
+Each pin to ground         1.5 pF (pad, package and board)
+Pin to pin                 0.2 pF (package)
+========================== ======================================================
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (3.3 V, 1.2 V, 27 C, typical), slow (ss, 3.0 V, 1.08 V, -40 C,
+worst-case passives and HBT, IBIAS 7.768 uA) and fast (ff, 3.6 V, 1.32 V, 105 C,
+best-case passives and HBT, IBIAS 12.599 uA). Each figure is the worst over the
+three corners, and over 10 fixed-seed mismatch samples a corner where the row has
+them. Every figure comes from the full sign-off of the CI run of 2026-12-25 on
+commit 6852a6b (``bash .ci/run`` on a clean clone, ``signoff run`` on both
+configurations). In that run the core is its extracted layout and the DAC, detector
+and squarer are schematics. A source of model means the project's Python model fed
+by transistor figures from the same run.
+
+The rows below are the specification's, from the whole-oscillator configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - Source
+     - Status
+   * - -Re{Zc} at full bias, trim code 0
+     - at least 300 ohm
+     - 414.9 ohm (fast)
+     - extracted core
+     - met
+   * - -Re{Zc} at full bias, trim code 63
+     - at least 300 ohm
+     - 396.0 ohm (slow)
+     - extracted core
+     - met
+   * - Zc locus against its semicircle
+     - at most 10 %
+     - 3.83 % (fast)
+     - extracted core
+     - met
+   * - Steady base amplitude after the search
+     - 70 to 150 mV
+     - 88.9 mV (slow) to 95.0 mV (tt)
+     - model on extracted-core Zc1
+     - met
+   * - Collector peak through enable, disable and full-bias drive
+     - below 1.5 V
+     - 1.234 V (slow)
+     - extracted core
+     - met
+   * - Pulling at code 63 against code 32
+     - at most -50 ppm
+     - -52.4 ppm (fast)
+     - model on extracted capacitance
+     - met
+   * - Pulling at code 0 against code 32
+     - at least +50 ppm
+     - +78.7 ppm (fast)
+     - model on extracted capacitance
+     - met
+   * - Largest step between adjacent codes
+     - at most 4 ppm
+     - 3.548 ppm (slow)
+     - model on extracted capacitance
+     - met
+   * - Smallest step between adjacent codes (monotonic)
+     - at least 0
+     - 1.079 ppm (fast)
+     - model on extracted capacitance
+     - met
+   * - CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV
+     - 45 to 55 %
+     - 49.04 % (fast, 70 mV)
+     - extracted core
+     - met
+   * - Enable to 70 mV from a 1 uV seed
+     - at most 2 ms
+     - 0.602 ms (slow)
+     - model on extracted-core Zc1
+     - met
+   * - Start-up, stretch goal
+     - at most 1 ms
+     - 0.602 ms (slow)
+     - model on extracted-core Zc1
+     - met
+   * - Power at code 32 after the search, tt only
+     - at most 0.6 mW
+     - 0.181 mW (tt)
+     - extracted core
+     - met
+   * - Model steady amplitude against the transistors
+     - at most 15 %
+     - none
+     - model bench not built
+     - pending
+   * - Closed-loop margin one code above the result, tt only
+     - at least 0 ohm
+     - +13.86 ohm (tt)
+     - extracted core
+     - met
+   * - Closed-loop margin one code below the result, tt only
+     - at least 0 ohm
+     - +5.19 ohm (tt)
+     - extracted core
+     - met
+   * - CLKOUT edges per crystal period, tt only
+     - exactly 1
+     - 1 (tt)
+     - extracted core
+     - met
+   * - Closed-loop margin one code above the result
+     - at least 0 ohm
+     - +9.53 ohm (slow)
+     - extracted core
+     - met
+   * - Closed-loop margin one code below the result
+     - at least 0 ohm
+     - +5.19 ohm (tt)
+     - extracted core
+     - met
+   * - CLKOUT edges per crystal period
+     - exactly 1
+     - 1
+     - extracted core
+     - met
+   * - Phase margin of the collector-to-base bias loop
+     - at least 45 deg
+     - 91.1 deg (fast)
+     - extracted core
+     - met
+   * - Enable to settled self-biased nodes
+     - at most 100 us
+     - 26.7 us (slow)
+     - extracted core
+     - met
+   * - Search logic self-checking bench, failures
+     - 0
+     - none
+     - logic not built
+     - pending
+   * - Search logic reset test in Icarus, unknown outputs
+     - 0
+     - none
+     - logic not built
+     - pending
+   * - Search logic flow, routing and DRC violations
+     - 0
+     - none
+     - logic not built
+     - pending
+   * - Search logic setup and hold slack, slow and fast Liberty with 5 % derate
+     - at least 0 ns
+     - none
+     - logic not built
+     - pending
+
+The drawn core's own configuration holds the core alone to the first two rows. Its
+extracted netlist gives at least 398.5 ohm at trim codes 0 and 63 in the same run,
+with zero DRC errors and an LVS match.
+
+The project adds rows of its own, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - Source
+     - Status
+   * - Detector trip, 10 samples a corner
+     - 77 to 93 mV
+     - 81.97 to 91.42 mV
+     - schematic detector
+     - met
+   * - Detector release, 10 samples a corner
+     - 77 to 93 mV
+     - 78.52 to 88.23 mV
+     - schematic detector
+     - met
+   * - Lowest amplitude between the first trip and done
+     - at least 70 mV
+     - 80.6 mV (fast)
+     - model on extracted-core Zc1
+     - met
+   * - AMPHI through enable, motional arm open
+     - at most 0.5 V
+     - 1.6 uV (tt)
+     - extracted core
+     - met
+   * - AMPHI agrees with the amplitude in the whole-circuit runs
+     - exactly 1
+     - 1
+     - extracted core
+     - met
+   * - Highest off plate of both banks through enable, disable and full-bias drive
+     - at most 1.32 V
+     - 0.920 V (fast)
+     - extracted core
+     - met
+   * - Highest off plate of one bank, 10 samples at fast
+     - at most 1.32 V
+     - 0.905 V
+     - schematic bank
+     - met
+   * - 20 ohm crystal at bias codes 16 and 31, collector
+     - below 1.5 V
+     - 1.078 V (slow, code 31)
+     - extracted core
+     - met
+   * - 20 ohm crystal at bias codes 16 and 31, highest off plate
+     - at most 1.32 V
+     - 0.955 V (slow, code 31)
+     - extracted core
+     - met
+
+Area
+----
+
+The drawn core, both trim banks included, is 145,232 um2, as reported by the drawn
+core's configuration in the same CI run. The DAC, detector and squarer are not drawn
+yet and are not included.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the run folders that
+``signoff sim`` leaves under build/signoff/, in runs made at commit 83b85d0. Each
+comes from the extracted core with the DAC, detector and squarer as schematics. The
+start-up runs gave the same worst figure as the CI run (0.6023 ms at slow).
+
+.. figure:: locus.png
+
+   Zc of bias codes 1 to 31 at trim codes 0 and 63 against the semicircle computed
+   from C1, C2 and C3 at zero bias, at tt
+   (``signoff sim signoff/xtal.toml locus --corner tt``). The dashed line is
+   Rc = -60 ohm.
+
+.. figure:: pulling.png
+
+   Frequency against code 32 for every trim code, 10 mismatch samples at each
+   corner (``make trim``) and the fixed trim table at tt without mismatch
+   (``make trim-table``). Model on extracted capacitance.
+
+.. figure:: startup.png
+
+   Base amplitude from enable at full bias, trim codes 0 and 63, from the model's
+   envelope fed by the extracted core's large-signal -Re{Zc1}
+   (``signoff sim signoff/xtal.toml startup --corner tt,slow,fast``). The
+   dotted line is 70 mV.
+
+The plots of steady amplitude against bias code and temperature and of the phase
+noise estimate wait for the model bench.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run. The phase noise will therefore be an estimate from a .noise run of
+the linear circuit, and it will be labelled as such. The estimate is an open item:
+the model bench that makes it is not built yet, and no figure is given here.
+
+Trim residual
+-------------
+
+The production trim takes the code from one fixed table for every part. Applied to
+10 mismatch samples at each corner, each with a crystal at -30, 0 and +30 ppm from
+nominal, it leaves the errors below (model on extracted capacitance, ``make trim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 32 error, nominal crystal
+     - Crystal -30 ppm
+     - Crystal 0 ppm
+     - Crystal +30 ppm
+   * - tt
+     - +18.8 to +19.0 ppm
+     - +0.920 ppm (sample 6)
+     - -0.426 ppm (sample 2)
+     - -0.305 ppm (sample 2)
+   * - slow
+     - +5.8 to +6.0 ppm
+     - -0.212 ppm (sample 5)
+     - -0.631 ppm (sample 5)
+     - -0.392 ppm (sample 5)
+   * - fast
+     - +32.8 to +33.0 ppm
+     - +0.964 ppm (sample 10)
+     - +1.984 ppm (sample 1)
+     - +10.648 ppm (sample 10), code 63, out of range
+
+At tt and slow every part ends within 1 ppm. At fast a crystal 30 ppm high is
+beyond the trim range: code 32 is already 33 ppm high there with a nominal crystal,
+and the part ends at code 63 with +10.6 ppm left. The range about 24 MHz is off
+centre at every corner, since code 32 is 18.8 ppm high at tt.
+
+Open items
+----------
+
+The following is not built or not met yet. Every other locked row is met.
+
+- The search logic (xtal_search) with its self-checking bench, its reset test, its
+  stock OpenROAD flow and its planted fault.
+- The model bench, which compares the model's steady amplitude with the transistors
+  and makes the phase noise estimate.
+- The tracking after done, and its case of a search run hot and then cooled.
+- At the crossings of the operating ranges, the nominal detector trip reaches
+  93.26 mV with fast transistors against slow passives, and its release falls to
+  76.13 mV with slow transistors against fast passives, outside 77 to 93 mV.
+- At the crossing of slow transistors and fast passives, the wake-up bench stops
+  with "timestep too small" 6.4 us after enable, so self-bias settling and AMPHI
+  through enable are not shown there.
+- The DAC, detector and squarer are not drawn, and their rows are on schematics.
+- The trim range is off centre, so a crystal 30 ppm high cannot be trimmed to
+  within 10 ppm at fast (no row of the specification covers it).

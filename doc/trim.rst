@@ -1,0 +1,104 @@
+Production trim
+===============
+
+The trim code T[5:0] sets the load capacitance of both banks at once, and with it
+the frequency at which the crystal oscillates. A higher code adds load and lowers the
+frequency, by 1.08 to 3.55 ppm a code over the corners and mismatch. Each part is trimmed once on the tester: you
+count CLKOUT at mid code (32), read the frequency error, and take the code from the
+fixed table below. No second count is needed.
+
+Procedure
+---------
+
+1. Power the part (VDDA, VDDD, IBIAS), hold T[5:0] at 32 and raise EN.
+2. Wait until the wake search has finished. In the model of the search's sequence
+   it ends about 15 ms after the first trip with a 60 ohm crystal, and 36.1 ms
+   after enable with a 20 ohm crystal at tt, so wait for done or for at least
+   40 ms.
+3. Count the rising edges of CLKOUT over a gate of 6,000,000 cycles of a 24 MHz
+   reference (0.25 s). One count is then 4 Hz, or 0.17 ppm, which is a sixth of the
+   smallest step between codes. The reference's own error adds directly to the
+   result, so it must be well below 0.2 ppm.
+4. Compute the frequency f = N / 0.25 s from the count N, and the error
+   e = f / 24 MHz - 1.
+5. Pick the code k whose entry r(k) in the relative_ppm column of the table makes
+   (1 + e)(1 + r(k)) - 1 smallest in magnitude. To first order this is the code
+   whose r(k) is nearest to -e. A tie goes to the lower code.
+6. Write k to T[5:0]. The code is static and must be held for as long as the
+   oscillator is used.
+
+The table covers +83.1 to -53.9 ppm about mid code. A part whose error lies outside
+that range ends at code 0 or 63, and its residual is given by the same expression,
+so it can be screened on the tester before the code is stored.
+
+An example: a count of 6,000,282 gives f = 24,001,128 Hz and e = +47.0 ppm. The
+table's nearest entry to -47.0 ppm is -46.364 ppm at code 58, which leaves
+(1 + 47.0e-6)(1 - 46.364e-6) - 1 = +0.6 ppm.
+
+Trim table
+----------
+
+The table holds, for every code, the bank capacitances C1 and C2 to ground, C3 across
+the crystal, the pulling from series resonance and the frequency against code 32 that
+step 5 uses. It comes from the extracted core at tt with no mismatch, at bias code 8,
+with the pulling converted by the model (p = -omega Cm Im{Zc} / 2 where each code's
+Zc circle meets Rc = 60 ohm). It is a generated file: ``make trim-table`` runs
+``signoff sim signoff/xtal.toml trimtable --corner tt`` and stores the run's table.
+
+.. literalinclude:: trim_table.txt
+
+Only differences against code 32 are used, so an error common to every code (the
+crystal's own offset, the board, the amplitude) cancels in the count. The table is
+taken at one bias code. The bias code that the search leaves in each part differs,
+and how much the relative pulling moves with it has not been run.
+
+Residual after trim
+-------------------
+
+``make trim`` applies the procedure to 10 fixed-seed mismatch samples at each corner
+(``signoff sim -j 2 signoff/xtal.toml trim --corner tt,slow,fast --samples 10``),
+each with a crystal at -30, 0 and +30 ppm from its nominal series resonance. Every
+sample's own pulling table, from its own extracted-core network at its corner, sets
+the frequency that the tester counts and the frequency at the code picked from the
+fixed table. The residual is the error of that frequency against 24 MHz. The count
+is taken at the corner's own temperature, as the part would be trimmed there.
+
+Each residual below is the worst of the 10 samples, with the sample that gave it.
+The run took 21 CPU-minutes and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 32 error, nominal crystal
+     - Crystal -30 ppm
+     - Crystal 0 ppm
+     - Crystal +30 ppm
+   * - tt
+     - +18.8 to +19.0 ppm
+     - +0.920 ppm (sample 6)
+     - -0.426 ppm (sample 2)
+     - -0.305 ppm (sample 2)
+   * - slow
+     - +5.8 to +6.0 ppm
+     - -0.212 ppm (sample 5)
+     - -0.631 ppm (sample 5)
+     - -0.392 ppm (sample 5)
+   * - fast
+     - +32.8 to +33.0 ppm
+     - +0.964 ppm (sample 10)
+     - +1.984 ppm (sample 1)
+     - +10.648 ppm (sample 10), code 63, out of range
+
+At tt and slow every part ends within 1 ppm of 24 MHz. At fast, code 32 already
+sits 33 ppm above 24 MHz with a nominal crystal, because the best-case capacitor
+corner lowers the load. A crystal 30 ppm high then needs -63 ppm, beyond the
+-52.4 ppm of code 63, and the part ends at code 63 with +10.6 ppm left. Even at tt
+code 32 sits 18.8 ppm high: its load is about 4.1 pF (from its 352 ppm of pulling)
+against the 4.5 pF at which the bench crystal gives 24 MHz, so the trim range about
+24 MHz is off centre by as much. At fast with a nominal crystal the residual reaches
+2.0 ppm, because the fast parts' steps are larger than those of the tt table.
+
+The residual leaves out the tester reference's error, the dependence of pulling on
+the bias code, the crystal's tolerance of Cm and C0, and any drift of the crystal or
+the load with temperature after trim.
