@@ -53,7 +53,8 @@ First review
        amp_hi falls. The search bench runs the search's own sequence on the envelope
        fed by transistor -Re{Zc1}(A).
      - search at every corner, which logs each visited code's relaxation time against
-       the wait; tests/test_search.py. The logic's own bench is not built yet.
+       the wait; tests/test_search.py. The logic bench's cases tt_60ohm, slow_60ohm,
+       fast_60ohm and hysteresis_band hold the RTL's trials to the model's.
    * - DR5
      - high
      - A 20 ohm crystal (legal) has three times the relaxation time, and a search
@@ -77,6 +78,8 @@ First review
      - EN cuts IOUT and ICLAMP inside the DAC at once, the clamp gate goes to VSS, and
        XIN and XOUT are pulled down.
      - clamp at every corner, disabling with the crystal ringing from full-bias drive.
+       The logic bench's cases disable_mid_search and disable_mid_tracking check that
+       a fall of en returns bias to 0 in the RTL.
    * - DR8
      - high
      - The enable edge steps the base through C3, the detector's hold capacitor keeps
@@ -85,8 +88,8 @@ First review
      - The hold node is held at the replica's level while ENA is low, and the search
        ignores amp_hi for 100 us after en rises.
      - wakeup at every corner prints amphi_max_v, held below 0.5 V by a row of the
-       project's own; the blanking is in the search sequence. The logic bench's
-       blanking case is not built yet.
+       project's own; the blanking is in the search sequence and in the RTL, whose
+       logic bench case blanking_glitch raises amp_hi for 30 ticks of the blanking.
 
 Second review
 -------------
@@ -114,20 +117,22 @@ Second review
      - A 5-bit SAR applies code 0, as a trial or as a result, with a crystal well below
        60 ohm, or holds a sub-critical trial for a full wait, so the clock is lost
        long after start-up.
-     - A trial ends when amp_hi falls and the last passing code is restored until
-       amp_hi is high again. The result is the last passing code, and code 0 is never
-       applied.
+     - A trial ends when amp_hi falls and the last passing code is restored for one
+       wait (TR1 replaced the first fix, a restore until amp_hi is high again). The
+       result is the last passing code, and code 0 is never applied.
      - search at every corner prints floor_mv, the lowest base amplitude between the
        first trip and done, held at 70 mV or more by a row of the project's own;
-       tests/test_search.py. The RTL is not built yet and must follow the same rule.
+       tests/test_search.py. The logic bench checks in every case that code 0 is never
+       applied while en is high, and its cases tt_20ohm, slow_20ohm and fast_20ohm
+       run the 20 ohm crystal through the RTL.
    * - RR3
      - medium
      - With a PTAT bias the amplitude scales with absolute temperature after the
        search, so a search at 105 C followed by a cool-down to -40 C ends near 52 mV.
      - After done, the logic steps up one code whenever amp_hi is low, and at
        intervals tries one code lower, restoring it as soon as amp_hi falls.
-     - Not built: the rule belongs to the search RTL, and the search-hot, run-cold
-       case and its reverse are on the pending list.
+     - The logic bench's cases hot_to_cold and cold_to_hot (search at one end of the
+       temperature range, then a ramp to the other) on the RTL against the model.
    * - RR4
      - medium
      - At enable the collector steps up while the off bits' plates sit at their bias,
@@ -179,15 +184,17 @@ Third review
        again after its restore, so a restore held until amp_hi is high never ends.
      - The restore lasts one wait, whatever amp_hi does. The remaining trials fail at
        once and the verify step lifts the code.
-     - Not built: the logic bench's case waits for the search RTL. The search bench's
-       sequence is on the pending list with the RTL.
+     - The logic bench's case hysteresis_band (code 10 settles at 84.1 mV, between
+       the release and the trip) on the RTL against the model; the search bench runs
+       the same rule on transistor Zc1 at every corner.
    * - TR2
      - high
      - Tracking on edges of amp_hi lowers the code after a time-out until it is below
        critical, and after a normal search sinks the amplitude below 70 mV.
      - Both tracking rules act on amp_hi's level.
-     - Not built: the hot-to-cold and cold-to-hot ramps wait for the search RTL
-       (search_tracking on the pending list).
+     - The logic bench's cases timeout_then_tracking (a dead crystal until after the
+       time-out, then tracking), hot_to_cold and cold_to_hot, on the RTL against the
+       model.
    * - TR3
      - high
      - CI took 42 minutes on 8 cores and 275 CPU-minutes, well over 120 minutes on a
