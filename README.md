@@ -39,6 +39,7 @@ clock come from the chip.
 | xtal_detector | ip/xtal_detector.spice | AC-coupled npn follower peak detector, replica, offset stack, hysteresis comparator and enable blanking |
 | xtal_squarer | ip/xtal_squarer.spice | cap_cmim coupling, self-biased inverter with a replica, gain stage and buffer into VDDD |
 | xtal_osc | ip/xtal_osc.spice | the four top blocks and the estimated load on IDET, included by the benches |
+| xtal_search | rtl/xtal_search.sv | the wake-up search and tracking logic that drives B[4:0] from AMPHI, synthesisable SystemVerilog, placed and routed by the stock OpenROAD flow in flow/ |
 
 The core is drawn as one cell with both banks by layout/xtal_core.tcl, a Magic
 script that sources layout/xtal_bank.tcl. Every bench of the whole oscillator
@@ -47,8 +48,12 @@ layout/plot.py (`make plot`).
 
 ![Drawn core](doc/xtal_core.png)
 
-The successive-approximation search logic is not built yet. Its sequence is
-modelled in model/search.py, which the search, power and main benches run.
+The search logic (rtl/xtal_search.sv) and its Python model (model/search.py) step the
+same sequence: blanking after EN, a successive approximation from the MSB, a verify
+step, and tracking on AMPHI's level after done. The search, power and main benches
+run the model on transistor Zc1, and the logic bench runs the RTL in Icarus through
+cocotb against the model. doc/datasheet.rst is the user guide of the macro, and
+doc/trim.rst the production trim procedure.
 
 ## Results
 
@@ -102,8 +107,10 @@ cases of the crossings.
 ## Use
 
 You need ngspice 45 with OSDI, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`,
-Python 3.11, GNU make and `patch`. The Python packages, KLayout's module among them,
-come from requirements.txt into .venv. The sign-off tool `signoff` must be installed. It is the project's
+Icarus Verilog 12, the stock OpenROAD flow with its ihp-sg13g2 platform under
+`FLOW_HOME` (with `openroad` and `yosys` on the path), Python 3.11, GNU make and
+`patch`. The Python packages, KLayout's module among them,
+come from requirements.txt into .venv, cocotb among them. The sign-off tool `signoff` must be installed. It is the project's
 sign-off: only a last line of SIGNOFF PASS is signed off. While rows stay on
 signoff/pending, `signoff run` ends in SIGNOFF OPEN.
 
@@ -122,17 +129,23 @@ drawn core):
 CORNER=fast`. `make layout` draws and extracts the core, `make rules` measures the
 latch-up and wide-metal rules on it, and `make plot` draws its picture. `make rm20`
 runs the search with a 20 ohm crystal, and `make crossings` runs each block's shortest
-bench at the crossings of the operating ranges. Neither is part of `make test`.
+bench at the crossings of the operating ranges. `make logic` and `make flow` run the
+search logic's bench and its OpenROAD flow. `make trim-table` stores the fixed trim
+table, `make trim` applies the trim procedure to the mismatch samples, and `make
+plots` draws the datasheet's plots from the run folders. None of rm20, crossings,
+trim-table, trim and plots is part of `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | the blocks, one hand-written SPICE subcircuit each |
+| rtl/ | the search logic in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration, constraints and the script that runs it and reads its reports |
 | benches/ | plain ngspice benches, the crystal and board model, and the command benches in Python (`python -m benches.osc` and so on) with their ngspice runner and Zc1 tables |
 | model/ | the Python model: the chapter's equations, one subject a file |
 | layout/ | the Magic scripts of the drawn core and its bank, the GDS and netlist steps after Magic, the own rule check, and the picture script |
 | signoff/ | the two sign-off configurations, their copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
-| tests/ | unit tests of the model, the measurements and the layout scripts, and the planted faults |
-| doc/ | design review, design notes and the layout picture |
+| tests/ | unit tests of the model, the measurements and the layout scripts, the logic bench's cases, and the planted faults |
+| doc/ | the datasheet, the trim procedure, design review, design notes, the plots and their script |
