@@ -107,7 +107,7 @@ cases of the crossings.
 ## Use
 
 You need ngspice 45 with OSDI, Magic 8.3, the IHP SG13G2 kit under `PDK_ROOT`,
-Icarus Verilog 12, the stock OpenROAD flow with its ihp-sg13g2 platform under
+Icarus Verilog 12 or later, the stock OpenROAD flow with its ihp-sg13g2 platform under
 `FLOW_HOME` (with `openroad` and `yosys` on the path), Python 3.11, GNU make and
 `patch`. The Python packages, KLayout's module among them,
 come from requirements.txt into .venv, cocotb among them. The sign-off tool `signoff` must be installed. It is the project's
