@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/xtal.toml
 CORNER ?= tt
-BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip bank lowesr
+BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip bank lowesr model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/gds/xtal_core.gds
 

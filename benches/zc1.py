@@ -67,7 +67,7 @@ def analyse(data, currents, windows):
     return np.array(rows)
 
 
-def measure(code, trim, currents, name="zc1", run=None):
+def measure(code, trim, currents, name="zc1", run=None, settle=SETTLE_CYCLES):
     """Rows of one code's table; a run that stops is repeated once at half the step.
 
     Trap stopped on the npn ("timestep too small") in one table of a full sign-off
@@ -77,13 +77,14 @@ def measure(code, trim, currents, name="zc1", run=None):
     """
     run = run or spice.run
     label = "%s_b%d_t%d" % (name, code, trim)
-    body, windows = deck(code, trim, currents, label + ".txt")
+    body, windows = deck(code, trim, currents, label + ".txt", settle=settle)
     try:
         run(label, body)
     except spice.SimulationError as error:
         print("%s failed (%s), repeating at %d steps a cycle"
               % (label, error, 2 * STEPS_PER_CYCLE), file=sys.stderr, flush=True)
-        body, windows = deck(code, trim, currents, label + ".txt", steps=2 * STEPS_PER_CYCLE)
+        body, windows = deck(code, trim, currents, label + ".txt", settle=settle,
+                             steps=2 * STEPS_PER_CYCLE)
         run(label + "_fine", ".options noopiter\n" + body)
     _, _, folder = spice.environment()
     data = spice.read_table(folder / (label + ".txt"))

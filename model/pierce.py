@@ -65,6 +65,57 @@ def radial_deviation(z, c1, c2, c3, omega):
     return (np.abs(np.asarray(z) - centre) - radius) / radius
 
 
+def critical_gm(resistance, c1, c2, c3, omega):
+    """Transconductance where -Re{Zc} first reaches resistance, the low root of (9.27).
+
+    -Re{Zc} = gm omega^2 C1 C2 / (omega^4 S^2 + omega^2 gm^2 C3^2), with S the sum of
+    the pairwise products, so R C3^2 gm^2 - C1 C2 gm + R omega^2 S^2 = 0.
+    """
+    products = c1 * c2 + c1 * c3 + c2 * c3
+    discriminant = (c1 * c2) ** 2 - 4 * (resistance * c3 * omega * products) ** 2
+    if discriminant < 0:
+        raise ValueError("%.1f ohm is beyond the existence limit of %.1f ohm"
+                         % (resistance, rc_max(c1, c2, c3, omega)))
+    if c3 == 0:
+        return resistance * omega ** 2 * products ** 2 / (c1 * c2)
+    return (c1 * c2 - math.sqrt(discriminant)) / (2 * resistance * c3 ** 2)
+
+
+def zc_lossy(gm, y1, y2, y3):
+    """Zc of the pi network with complex branch admittances Y1, Y2 and Y3.
+
+    With Yi = j omega Ci this is (9.26); real parts add the base, collector and
+    feedback losses.
+    """
+    return (gm + y1 + y2) / (y1 * y2 + y1 * y3 + y2 * y3 + gm * y3)
+
+
+def critical_gm_lossy(resistance, y1, y2, y3, steps=200):
+    """Smallest transconductance where -Re{Zc} of the lossy network reaches resistance."""
+    rneg = lambda gm: -zc_lossy(gm, y1, y2, y3).real
+    top = (abs(y1) + abs(y2) + abs(y1 * y2 / y3)) if y3 != 0 else 1.0
+    grid = np.geomspace(top * 1e-6, top, steps)
+    values = np.array([rneg(gm) for gm in grid])
+    above = np.nonzero(values >= resistance)[0]
+    if len(above) == 0:
+        raise ValueError("-Re{Zc} stays below %.1f ohm, at most %.1f ohm"
+                         % (resistance, values.max()))
+    if above[0] == 0:
+        raise ValueError("-Re{Zc} is above %.1f ohm at the smallest gm" % resistance)
+    return bisect(rneg, resistance, grid[above[0] - 1], grid[above[0]])
+
+
+def bisect(function, target, low, high, steps=200):
+    """Where a rising function reaches target between low and high."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def point_at_rc(resistance, c1, c2, c3, omega):
     """The point of the locus where -Re{Zc} equals resistance, on the low-gm side.
 
@@ -103,13 +154,7 @@ def amplitude(bias_current, critical_current, temp_c):
     low, high = 0.0, 1.0
     while bias_ratio(high) < ratio:
         high *= 2
-    for _ in range(200):
-        middle = (low + high) / 2
-        if bias_ratio(middle) < ratio:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2 * thermal_voltage(temp_c)
+    return bisect(bias_ratio, ratio, low, high) * thermal_voltage(temp_c)
 
 
 def growth_rate(rneg, rm=RM, lm=LM):
