@@ -14,6 +14,9 @@ Run it at one corner with::
 
     signoff sim signoff/xtal.toml model --corner tt
 
+or ``make model CORNER=slow``. A run takes about two CPU-minutes, most of it in the
+nine Zc1 drive steps.
+
 Parameters
 ----------
 
@@ -58,23 +61,45 @@ current, and a step is added while -Re{Zc1} = 60 ohm lies outside them.
 Results
 -------
 
-``signoff sim signoff/xtal.toml model --corner CORNER``, extracted core, three runs:
+The figures below come from
+``signoff sim signoff/xtal.toml model --corner CORNER`` on the extracted core, one
+corner at a time. Amplitudes are in mV for the searched code's lower neighbour, the
+searched code and its upper neighbour.
 
-====== ===== ======= ============= ============= ======== =========
-Corner Trim  Code    Model (mV)    Transistors   Error    Estimate
-                                   (mV)          (%)      at 1 kHz
-====== ===== ======= ============= ============= ======== =========
-tt     42    5, 6, 7 76.4, 96.3,   74.2, 94.4,   2.95     -142.8
-                     115.3         113.7                  dBc/Hz
-====== ===== ======= ============= ============= ======== =========
+====== ==== ====== ==================== ==================== ====== ======
+Corner Trim Codes  Model                Transistors          Error  CPU
+                                                             (%)    (s)
+====== ==== ====== ==================== ==================== ====== ======
+tt     42   5-7    76.4, 96.3, 115.3    74.2, 94.4, 113.7    2.95   106
+slow   35   6-8    75.5, 90.2, 104.4    73.7, 88.6, 103.2    2.35   123
+fast   51   4-6    65.1, 92.6, 117.3    62.4, 90.7, 116.1    4.37   125
+====== ==== ====== ==================== ==================== ====== ======
 
-The specification holds the worst error over the three codes to 15 %. Without the
-network's conductances (the lossless circle of the chapter) the same tt run gave
-76.4 to 122.6 mV for the model against 73.4 to 112.4 mV, an error of 11.6 %. The
-transistors' amplitude moves by about 1 mV with the drive steps, because the
-crossing is interpolated between steps in log amplitude.
+The specification holds the worst error over the three codes to 15 % at every
+corner. Without the network's conductances (the lossless circle of the chapter) the
+model read 76.4 to 122.6 mV at tt and the error was 11.6 %, and 8.7 % at slow. The
+output conductance, the base's input conductance and Rf each raise gm_crit, by about
+5 % together.
 
-Each run costs about 100 CPU-seconds, most of it in the nine Zc1 drive steps.
+Note that the transistors' amplitude depends on how long each drive step settles.
+The base's DC point moves with the swing through the bias loop of Rf, with a time
+constant of about 45 cycles, and the Zc1 tables settle each step for 20 cycles.
+At bias code 6, trim code 42, tt, -Re{Zc1} at 94 mV read 58.5 ohm after 20 cycles
+and 62.9 ohm after 130. You can set ``MODEL_SETTLE_CYCLES`` to settle every step for
+longer. With 150 cycles (about 6.5 CPU-minutes a corner) the bench gave:
+
+====== ==================== ======
+Corner Transistors (mV)     Error
+                            (%)
+====== ==================== ======
+tt     79.2, 100.1, 120.5   4.35
+slow   77.9, 93.5, 109.3    4.45
+fast   67.7, 96.5, 123.0    4.57
+====== ==================== ======
+
+The model then lies 3 to 5 % below the transistors at every code, because the
+settled tables read the steady amplitude 4 to 7 % higher. The bench keeps the Zc1
+tables' own 20 cycles, the same as the search bench's, to stay within its CPU time.
 
 Phase-noise estimate
 --------------------
@@ -95,6 +120,18 @@ estimate is Sv/(Im·4π·Lm·df)². The far-out term 2FkT/Ps of Leeson's form is
 by the base's noise density over its carrier, because the base is where CLKOUT is
 taken and its swing is far above the arm's voltage. Flicker noise is not included,
 since .noise is linear and cannot show its upconversion.
+
+The same runs as the table above gave these estimates at the searched code, in
+dBc/Hz:
+
+====== ======= ======== ========= ===================== =========
+Corner 1 kHz   10 kHz   100 kHz   Arm noise (nV/rtHz),  Loaded Q
+                                  Rm's share
+====== ======= ======== ========= ===================== =========
+tt     -142.8  -160.7   -164.7    1.41, 1.00            21,016
+slow   -142.8  -160.5   -164.4    1.37, 0.88            21,098
+fast   -142.0  -160.0   -164.0    1.43, 1.12            20,749
+====== ======= ======== ========= ===================== =========
 
 The kit's rhigh does make thermal noise in .noise. A lone rhigh of the Rf size gives
 exactly 4kT·Re{Z} at 24 MHz (tests/test_model.py runs it), so Rf's noise needs no
