@@ -1,9 +1,7 @@
-"""Phase-noise estimate of the crystal oscillator.
+"""Phase-noise estimate in Leeson's form.
 
-Leeson's form, L(df) = (2 F k T / Ps) (1 + (f0 / (2 QL df))^2), with the noise and the
-signal both referred into the motional arm. ngspice has no periodic noise analysis,
-so the series noise voltage comes from .noise at the quiescent point and the result
-is an estimate.
+ngspice has no periodic noise analysis, so the noise density fed in comes from
+.noise at the quiescent point, and every result is an estimate.
 """
 
 import math

@@ -264,3 +264,15 @@ def test_settle_cycles_garbled(monkeypatch, text):
 def test_settle_cycles_set(monkeypatch):
     monkeypatch.setenv(bench.SETTLE_VARIABLE, "150")
     assert bench.settle_cycles() == 150
+
+
+def test_model_amplitude_at_twice_critical():
+    # gm twice gm_crit gives Iq/Icrit = 2, x of about 3.32, near 86 mV at 27 C
+    row = {"c1": 8.6e-12, "c2": 8.7e-12, "c3": 3.2e-12, "g1": 5e-6, "g2": 4e-6, "g3": 1.7e-6}
+    critical = bench.critical_gm(row)
+    row["gm"] = 2 * critical
+    for bias in (10e-6, 20e-6):
+        volts, icrit = bench.model_amplitude(row, bias, 27)
+        assert icrit == pytest.approx(bias / 2)
+        assert volts / pierce.thermal_voltage(27) == pytest.approx(3.32, abs=0.02)
+    assert bench.model_rneg(row, row["gm"], volts, 27) == pytest.approx(pierce.RM, rel=1e-3)
