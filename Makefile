@@ -82,6 +82,6 @@ trim: setup
 	signoff sim -j 2 $(CONFIG) trim --corner tt,slow,fast --samples 10
 	$(PYTHON) -m benches.trim summary build/signoff/xtal.sim.trim/spec/trim tt,slow,fast 10
 
-# Draw the document plots from the run folders of the locus, startup, trimtable and trim benches
+# Draw the datasheet plots from the full sign-off run folders and the fixed trim table
 plots: setup
 	$(PYTHON) doc/plots.py

@@ -37,9 +37,8 @@ def main():
     table = []
     worst = max(deviation(trim, table) for trim in TRIMS)
     _, _, folder = spice.environment()
-    lines = ["trim code re_ohm im_ohm c1_pf c2_pf c3_pf"]
-    lines += [" ".join("%.9g" % value for value in row) for row in table]
-    (folder / LOCUS_TABLE).write_text("\n".join(lines) + "\n")
+    spice.write_table(folder / LOCUS_TABLE,
+                      ("trim", "code", "re_ohm", "im_ohm", "c1_pf", "c2_pf", "c3_pf"), table)
     print("deviation_pct = %.4g" % worst)
 
 

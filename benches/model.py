@@ -218,13 +218,6 @@ echo "noise_base = $&density"
 """ % ((circuit.FREQUENCY,) * 4)
 
 
-def write_table(path, names, rows):
-    with open(path, "w") as out:
-        out.write(" ".join(names) + "\n")
-        for row in rows:
-            out.write(" ".join("%.8g" % value for value in row) + "\n")
-
-
 def main():
     temp_c = spice.corner_param("temp")
     rm = pierce.RM
@@ -287,7 +280,7 @@ def main():
         if code == result:
             searched = (row, measured, arm)
 
-    write_table(folder / AMPLITUDE_FILE, ("code", "temp_c", "bias_ua", "icrit_ua", "gm_ms",
+    spice.write_table(folder / AMPLITUDE_FILE, ("code", "temp_c", "bias_ua", "icrit_ua", "gm_ms",
                                           "model_mv", "transistor_mv", "arm_ua"), records)
     error = worst_error([r[5] for r in records], [r[6] for r in records])
 
@@ -314,7 +307,7 @@ def phase_noise(code, trim, row, amplitude, arm, temp_c, folder, rm=pierce.RM):
         "arm %.1f uA, passive loss %.2f ohm, loaded Q %.0f" % (
             code, series, math.sqrt(thermal), base, 1e6 * arm, loss,
             noise.loaded_q(omega(), loss, rm)))
-    write_table(folder / NOISE_FILE, ("offset_hz", "dbc_hz"), zip(OFFSETS, spectrum))
+    spice.write_table(folder / NOISE_FILE, ("offset_hz", "dbc_hz"), zip(OFFSETS, spectrum))
     for offset, value in zip(OFFSETS, spectrum):
         log("  %8.0f Hz: %.1f dBc/Hz (estimate)" % (offset, value))
     return spectrum

@@ -6,7 +6,7 @@ import numpy as np
 
 from model import pierce, pulling, search
 
-from . import circuit, trimcode, zc1
+from . import circuit, spice, trim, trimcode, zc1
 
 CHECK_PPM = 2.0
 # drive steps that bracket the steady amplitude of the checked code (about 150 mV
@@ -28,6 +28,8 @@ def large_signal_pulling(code, trim_code, rm=pierce.RM):
 
 def main():
     rows, pull = trimcode.pulling_table(name="pulling")
+    _, _, folder = spice.environment()
+    spice.write_table(folder / trim.RUN_TABLE, trim.COLUMNS, trim.table_rows(rows, pull))
     for code in (0, 1, 31, 32, 33, 62, 63):
         row = rows[code]
         print("code %2d: C1 %.3f pF, C2 %.3f pF, C3 %.3f pF, pulling %+.1f ppm" % (

@@ -115,4 +115,11 @@ def read_table(path):
     return {name.lower(): rows[:, index] for index, name in enumerate(names)}
 
 
+def write_table(path, names, rows):
+    """Write rows under a line of column names, in the form read_table reads."""
+    lines = [" ".join(names)]
+    lines += [" ".join("%.9g" % value for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 WRDATA = "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"

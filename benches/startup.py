@@ -75,9 +75,8 @@ def main():
         times.append(settle + envelope)
         envelope_table += envelope_rows(trim, lambda a: tables.rneg(FULL_SCALE, a), settle)
     _, _, folder = spice.environment()
-    lines = ["trim time_s amplitude_v rneg_ohm"]
-    lines += [" ".join("%.9g" % value for value in row) for row in envelope_table]
-    (folder / ENVELOPE_TABLE).write_text("\n".join(lines) + "\n")
+    spice.write_table(folder / ENVELOPE_TABLE, ("trim", "time_s", "amplitude_v", "rneg_ohm"),
+                      envelope_table)
     print("time_ms = %.4g" % (1e3 * max(times)))
 
 

@@ -22,12 +22,6 @@ CRYSTAL_OFFSETS_PPM = (-30.0, 0.0, 30.0)
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
-def write_columns(path, names, rows):
-    lines = [" ".join(names)]
-    lines += [" ".join("%.9g" % value for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def table_rows(rows, pull):
     relative = trim.relative_table(pull)
     return [(code, 1e12 * row["c1"], 1e12 * row["c2"], 1e12 * row["c3"],
@@ -149,7 +143,7 @@ def main(arguments):
     # this part's own table
     _, _, folder = spice.environment()
     rows, pull = trimcode.pulling_table(name="trim")
-    write_columns(folder / RUN_TABLE, COLUMNS, table_rows(rows, pull))
+    spice.write_table(folder / RUN_TABLE, COLUMNS, table_rows(rows, pull))
     if arguments == ["table"]:
         print("pulling_mid_ppm = %.4g" % (1e6 * pull[trim.MID_CODE]))
         return
@@ -159,7 +153,7 @@ def main(arguments):
     for offset, error, code, residual in found:
         print("crystal %+.0f ppm: %+.3f ppm at code %d, code %d, %+.3f ppm after trim" % (
             offset, error, trim.MID_CODE, code, residual), file=sys.stderr)
-    write_columns(folder / RESULT, ("offset_ppm", "error_ppm", "code", "residual_ppm"), found)
+    spice.write_table(folder / RESULT, ("offset_ppm", "error_ppm", "code", "residual_ppm"), found)
     print("residual_ppm = %.4g" % max(abs(row[3]) for row in found))
 
 

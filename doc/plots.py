@@ -13,28 +13,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import circuit, spice  # noqa: E402
+from benches import trim as trim_bench  # noqa: E402
 from model import pierce, trim  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "xtal" / "spec"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "slow", "fast")
 SAMPLES = 10
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 
-LOCUS = RUNS / "xtal.sim.locus/spec/locus/tt/locus.txt"
-TRIM_TABLE = RUNS / "xtal.sim.trimtable/spec/trimtable/tt/pulling_table.txt"
-TRIM_SAMPLES = RUNS / "xtal.sim.trim/spec/trim"
-ENVELOPE = RUNS / "xtal.sim.startup/spec/startup/{corner}/envelope.txt"
-AMPLITUDE = RUNS / "xtal.sim.model/spec/model/{corner}/amplitude.txt"
-NOISE = RUNS / "xtal.sim.model/spec/model/tt/noise.txt"
+# run folders of the full sign-off, signoff run signoff/xtal.toml
+LOCUS = RUNS / "locus/tt/locus.txt"
+TRIM_TABLE = trim_bench.TABLE
+PULLING_SAMPLES = RUNS / "pulling"
+ENVELOPE = RUNS / "startup/{corner}/envelope.txt"
+AMPLITUDE = RUNS / "model/{corner}/amplitude.txt"
+NOISE = RUNS / "model/tt/phase_noise.txt"
 
-MAKERS = {
-    "locus": "signoff sim signoff/xtal.toml locus --corner tt",
-    "pulling": "make trim-table and make trim",
-    "startup": "signoff sim -j 2 signoff/xtal.toml startup --corner tt,slow,fast",
-    "amplitude": "signoff sim -j 2 signoff/xtal.toml model --corner tt,slow,fast",
-    "noise": "signoff sim signoff/xtal.toml model --corner tt",
-}
+MAKER = "make test, whose signoff run signoff/xtal.toml writes it"
 
 
 class PlotError(RuntimeError):
@@ -44,7 +40,7 @@ class PlotError(RuntimeError):
 def read(path, columns, plot, rows=None):
     """Columns of a run table; a missing, garbled or short table fails."""
     if not Path(path).exists():
-        raise PlotError("%s: missing %s (run %s)" % (plot, path, MAKERS[plot]))
+        raise PlotError("%s: missing %s (run %s)" % (plot, path, MAKER))
     try:
         data = spice.read_table(path)
     except spice.SimulationError as error:
@@ -99,11 +95,15 @@ def plot_locus():
 
 
 def plot_pulling():
-    codes, nominal = read(TRIM_TABLE, ("code", "relative_ppm"), "pulling", trim.CODES)
+    try:
+        nominal = 1e6 * trim_bench.read_stored(TRIM_TABLE)
+    except spice.SimulationError as error:
+        raise PlotError("pulling: %s" % error) from None
+    codes = np.arange(trim.CODES)
     fig, axes = figure()
     for corner in CORNERS:
         for index in range(1, SAMPLES + 1):
-            path = TRIM_SAMPLES / ("%s_sample_%d" % (corner, index)) / "pulling_table.txt"
+            path = PULLING_SAMPLES / ("%s_sample_%d" % (corner, index)) / trim_bench.RUN_TABLE
             _, relative = read(path, ("code", "relative_ppm"), "pulling", trim.CODES)
             axes.plot(codes, relative, color=COLOURS[corner], linewidth=0.4, alpha=0.6,
                       label="%s, %d samples" % (corner, SAMPLES) if index == 1 else None)
@@ -137,13 +137,14 @@ def plot_startup():
 def plot_amplitude():
     fig, axes = figure()
     for corner in CORNERS:
-        codes, temps, amplitude = read(Path(str(AMPLITUDE).format(corner=corner)),
-                                       ("code", "temp_c", "amplitude_mv"), "amplitude")
-        for temp in np.unique(temps):
-            pick = temps == temp
-            order = np.argsort(codes[pick])
-            axes.plot(codes[pick][order], amplitude[pick][order], "o-", markersize=2.5,
-                      linewidth=0.8, label="%s, %g C" % (corner, temp))
+        codes, temps, modelled, measured = read(
+            Path(str(AMPLITUDE).format(corner=corner)),
+            ("code", "temp_c", "model_mv", "transistor_mv"), "amplitude", 3)
+        order = np.argsort(codes)
+        axes.plot(codes[order], modelled[order], "-", color=COLOURS[corner], linewidth=0.8,
+                  label="%s, %g C, model" % (corner, temps[0]))
+        axes.plot(codes[order], measured[order], "o", color=COLOURS[corner], markersize=3,
+                  label="%s, %g C, transistors" % (corner, temps[0]))
     axes.axhspan(70, 150, color="grey", alpha=0.15)
     axes.set_xlabel("bias code")
     axes.set_ylabel("steady base amplitude (mV)")
@@ -152,7 +153,7 @@ def plot_amplitude():
 
 
 def plot_noise():
-    offset, level = read(NOISE, ("offset_hz", "phase_noise_dbc_hz"), "noise")
+    offset, level = read(NOISE, ("offset_hz", "dbc_hz"), "noise")
     if np.any(offset <= 0):
         raise PlotError("noise: offsets must be positive in %s" % NOISE)
     fig, axes = figure()
@@ -164,7 +165,7 @@ def plot_noise():
 
 PLOTS = {"locus": plot_locus, "pulling": plot_pulling, "startup": plot_startup,
          "amplitude": plot_amplitude, "noise": plot_noise}
-DEFAULT = ("locus", "pulling", "startup")
+DEFAULT = tuple(PLOTS)
 
 
 def main(names):

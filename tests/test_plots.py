@@ -69,7 +69,7 @@ def test_missing_model_data_fails(plots, tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "NOISE", tmp_path / "noise.txt")
     with pytest.raises(SystemExit, match="missing"):
         plots.main(["noise"])
-    (tmp_path / "noise.txt").write_text("offset_hz phase_noise_dbc_hz\n0 -120\n1000 -130\n")
+    (tmp_path / "noise.txt").write_text("offset_hz dbc_hz\n0 -120\n1000 -130\n")
     with pytest.raises(SystemExit, match="positive"):
         plots.main(["noise"])
 
@@ -77,3 +77,22 @@ def test_missing_model_data_fails(plots, tmp_path, monkeypatch):
 def test_unknown_plot_fails(plots):
     with pytest.raises(SystemExit, match="unknown"):
         plots.main(["spectrum"])
+
+
+def write_amplitude(path, rows=3):
+    lines = ["code temp_c bias_ua icrit_ua gm_ms model_mv transistor_mv arm_ua"]
+    for code in range(5, 5 + rows):
+        lines.append("%d 27 %g 20 3 %g %g 400" % (code, 10.0 * code, 19 * code, 18 * code))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_amplitude_plot_needs_three_codes_a_corner(plots, tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "AMPLITUDE", tmp_path / "{corner}" / "amplitude.txt")
+    for corner in plots.CORNERS:
+        write_amplitude(tmp_path / corner / "amplitude.txt")
+    plots.main(["amplitude"])
+    assert (tmp_path / "amplitude.png").stat().st_size > 1000
+    write_amplitude(tmp_path / "slow" / "amplitude.txt", rows=2)
+    with pytest.raises(SystemExit, match="rows"):
+        plots.main(["amplitude"])

@@ -92,6 +92,23 @@ The clamp bench re-enables 5 us after its disable in place of 10 us and ends at 
 The crystal then rings harder at the re-enable, and the run is a fifth shorter (5.1
 minutes at fast).
 
+Settling of the Zc1 drive steps
+-------------------------------
+
+Each drive step of a Zc1 table settles for 20 cycles before its 20 measured cycles.
+The base's DC point moves with the swing through the bias loop of Rf, with a time
+constant of about 45 cycles, so the tables read -Re{Zc1} low. At bias code 6, trim
+code 42, tt, on the extracted core, it read 58.5 ohm at 94 mV after 20 cycles and
+62.9 ohm after 130. The steady amplitudes of the search, power and main benches and
+the model bench's transistor figures therefore read 4 to 7 % low (model bench with
+150 settling cycles, in the model bench notes). The error lowers the searched
+amplitude and the floor, which makes the 70 mV rows harder to meet, and the start-up
+bench's Rneg(A), which lengthens the start-up time. Only the upper limit of the
+steady amplitude (150 mV) is read on the easy side, and its worst figure lies more
+than 50 mV below it. The whole-circuit runs of the main bench do not use the tables.
+Settling every step for 150 cycles would cost about 20 CPU-minutes a corner in each
+of the search, power and main benches, so the tables keep 20.
+
 Operating point of one mismatch sample at fast
 ----------------------------------------------
 
