@@ -12,8 +12,9 @@ the sine at XIN into CLKOUT in the 1.2 V domain.
 
 The core (the npn, its feedback resistor, the clamp, the enable devices and both
 banks) is a drawn cell. The DAC, detector and squarer are so far simulated as
-schematics with estimated wire loads. The successive-approximation search logic
-that drives B[4:0] is not built yet.
+schematics with estimated wire loads. The search logic (xtal_search) that drives
+B[4:0] from AMPHI is synthesisable SystemVerilog for your digital domain, placed and
+routed by the stock OpenROAD flow of the kit.
 
 Pins
 ----
@@ -34,6 +35,20 @@ AMPHI       out    high while the base amplitude is above the detector's thresho
 CLKOUT      out    24 MHz clock in the VDDD domain, low while disabled
 =========== ====== ====================================================================
 
+The search logic has these ports.
+
+============== ====== ================================================================
+Port           Dir    Function
+============== ====== ================================================================
+clk            in     search clock, 32 MHz at most in the flow's constraints
+rst_n          in     asynchronous reset, active low
+en             in     enable, synchronous to clk; also drives EN of the oscillator
+amp_hi         in     AMPHI of the oscillator, synchronised inside by two flip-flops
+wait_ticks     in     16 bits, the length of one wait in ticks of 64 clock cycles
+bias           out    5 bits, to B[4:0]
+done           out    high once the search has ended, while tracking
+============== ====== ================================================================
+
 Operation
 ---------
 
@@ -44,7 +59,7 @@ While EN is low the DAC cuts the core's current, XIN, XOUT and the clamp gate ar
 pulled to VSS, every bank switch is held on and CLKOUT is low. When you raise EN,
 the self-biased nodes (core base, squarer input, detector) settle within 100 us, and
 AMPHI stays low during that time. The search logic must hold the bias code at full
-scale (31) from the rising edge of EN.
+scale (31) from the rising edge of EN, and xtal_search does so.
 
 Wake search
 ~~~~~~~~~~~
@@ -57,8 +72,10 @@ successive-approximation search for the smallest bias code whose steady amplitud
 stays above the detector's threshold (77 to 93 mV). Each trial is held for a number
 of ticks set on its wait pin (64 clock cycles a tick), which must cover four
 relaxation times of the amplitude: 1,100 ticks at a 32 MHz search clock for a 60 ohm
-crystal and 3,300 ticks for a 20 ohm one. After the search the result is held once
-more and stepped up one code while AMPHI is low. The search is done about 15 ms after
+crystal and 3,300 ticks for a 20 ohm one. A trial ends at the first tick with AMPHI low,
+and the last passing code is then restored for one wait, whatever AMPHI does, so code
+0 is never applied. After the search the result is held once more and stepped up one
+code a wait while AMPHI is low, and done is asserted. The search is done about 15 ms after
 the first trip with a 60 ohm crystal. CLKOUT is usable from the first trip on,
 because the base amplitude stays above 70 mV throughout the search (80.6 mV at
 worst).
@@ -69,8 +86,10 @@ Tracking
 The amplitude of a fixed bias code scales with absolute temperature, so after the
 search the logic keeps tracking. While AMPHI is low it steps the code up one a wait,
 up to 31. After AMPHI has been high for a whole interval it tries one code lower for
-one wait and keeps it only if AMPHI stays high throughout. If the detector never
-trips, the code stays at 31.
+one wait and keeps it only if AMPHI stays high throughout. Both rules act on AMPHI's
+level, never on its edges. If the detector never trips within 65,535 ticks, done is
+asserted with the code at 31, and tracking starts from there. A fall of en returns
+the code to 0 and clears done.
 
 Trim code
 ~~~~~~~~~
@@ -105,10 +124,13 @@ worst-case passives and HBT, IBIAS 7.768 uA) and fast (ff, 3.6 V, 1.32 V, 105 C,
 best-case passives and HBT, IBIAS 12.599 uA). Each figure is the worst over the
 three corners, and over 10 fixed-seed mismatch samples a corner where the row has
 them. Every figure comes from the full sign-off of the CI run of 2026-12-25 on
-commit 6852a6b (``bash .ci/run`` on a clean clone, ``signoff run`` on both
-configurations). In that run the core is its extracted layout and the DAC, detector
-and squarer are schematics. A source of model means the project's Python model fed
-by transistor figures from the same run.
+commit 4b6601d (``bash .ci/run`` on a clean clone with an empty HOME, ``signoff
+run`` on both configurations), which ended in SIGNOFF PASS for both. In that run the
+core is its extracted layout and the DAC, detector and squarer are schematics.
+signoff's own table labels the rows "met on the schematic", because three of the
+four blocks are schematics. A source of model means the project's Python model fed
+by transistor figures from the same run. The logic rows come from Icarus and from
+the stock flow, which are judged at one corner.
 
 The rows below are the specification's, from the whole-oscillator configuration.
 
@@ -187,9 +209,9 @@ The rows below are the specification's, from the whole-oscillator configuration.
      - met
    * - Model steady amplitude against the transistors
      - at most 15 %
-     - none
-     - model bench not built
-     - pending
+     - 4.365 % (fast)
+     - model against extracted-core Zc1
+     - met
    * - Closed-loop margin one code above the result, tt only
      - at least 0 ohm
      - +13.86 ohm (tt)
@@ -232,24 +254,39 @@ The rows below are the specification's, from the whole-oscillator configuration.
      - met
    * - Search logic self-checking bench, failures
      - 0
-     - none
-     - logic not built
-     - pending
+     - 0
+     - RTL in Icarus against the model
+     - met
    * - Search logic reset test in Icarus, unknown outputs
      - 0
-     - none
-     - logic not built
-     - pending
+     - 0
+     - RTL in Icarus
+     - met
    * - Search logic flow, routing and DRC violations
      - 0
-     - none
-     - logic not built
-     - pending
-   * - Search logic setup and hold slack, slow and fast Liberty with 5 % derate
+     - 0
+     - stock OpenROAD flow
+     - met
+   * - Search logic setup slack, slow Liberty, 5 % derate, 32 MHz
      - at least 0 ns
-     - none
-     - logic not built
-     - pending
+     - 20.587 ns
+     - stock OpenROAD flow
+     - met
+   * - Search logic hold slack, slow Liberty, 5 % derate
+     - at least 0 ns
+     - 0.583 ns
+     - stock OpenROAD flow
+     - met
+   * - Search logic setup slack, fast Liberty, 5 % derate, 32 MHz
+     - at least 0 ns
+     - 23.083 ns
+     - stock OpenROAD flow
+     - met
+   * - Search logic hold slack, fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.086 ns
+     - stock OpenROAD flow
+     - met
 
 The drawn core's own configuration holds the core alone to the first two rows. Its
 extracted netlist gives at least 398.5 ohm at trim codes 0 and 63 in the same run,
@@ -277,12 +314,12 @@ The project adds rows of its own, from the same run:
      - met
    * - Lowest amplitude between the first trip and done
      - at least 70 mV
-     - 80.6 mV (fast)
+     - 80.63 mV (fast)
      - model on extracted-core Zc1
      - met
    * - AMPHI through enable, motional arm open
      - at most 0.5 V
-     - 1.6 uV (tt)
+     - 9.0 uV (slow)
      - extracted core
      - met
    * - AMPHI agrees with the amplitude in the whole-circuit runs
@@ -316,53 +353,88 @@ Area
 
 The drawn core, both trim banks included, is 145,232 um2, as reported by the drawn
 core's configuration in the same CI run. The DAC, detector and squarer are not drawn
-yet and are not included.
+yet and are not included. The search logic, placed and routed by the stock flow in
+the same run, has 599 cells (55 flip-flops) on a die of 34,760 um2.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (doc/plots.py) from the run folders that
-``signoff sim`` leaves under build/signoff/, in runs made at commit 83b85d0. Each
-comes from the extracted core with the DAC, detector and squarer as schematics. The
-start-up runs gave the same worst figure as the CI run (0.6023 ms at slow).
+The plots are drawn by ``make plots`` (doc/plots.py) from the run folders of the
+full sign-off in the CI run above (build/signoff/xtal/spec/) and from the fixed trim
+table. Each comes from the extracted core with the DAC, detector and squarer as
+schematics.
 
 .. figure:: locus.png
 
    Zc of bias codes 1 to 31 at trim codes 0 and 63 against the semicircle computed
-   from C1, C2 and C3 at zero bias, at tt
-   (``signoff sim signoff/xtal.toml locus --corner tt``). The dashed line is
+   from C1, C2 and C3 at zero bias, at tt (locus bench). The dashed line is
    Rc = -60 ohm.
 
 .. figure:: pulling.png
 
    Frequency against code 32 for every trim code, 10 mismatch samples at each
-   corner (``make trim``) and the fixed trim table at tt without mismatch
-   (``make trim-table``). Model on extracted capacitance.
+   corner (pulling bench) and the fixed trim table at tt without mismatch. Model on
+   extracted capacitance.
 
 .. figure:: startup.png
 
    Base amplitude from enable at full bias, trim codes 0 and 63, from the model's
-   envelope fed by the extracted core's large-signal -Re{Zc1}
-   (``signoff sim signoff/xtal.toml startup --corner tt,slow,fast``). The
+   envelope fed by the extracted core's large-signal -Re{Zc1} (start-up bench). The
    dotted line is 70 mV.
 
-The plots of steady amplitude against bias code and temperature and of the phase
-noise estimate wait for the model bench.
+.. figure:: amplitude.png
+
+   Steady base amplitude of the searched bias code and its two neighbours at each
+   corner's temperature, from the chapter's amplitude equation on block parameters
+   (lines) and where the extracted core's large-signal -Re{Zc1} equals 60 ohm
+   (points), model bench. The shaded band is 70 to 150 mV.
+
+.. figure:: noise.png
+
+   Phase noise estimate at the searched code, tt (model bench). It is an estimate,
+   not a simulated spectrum.
+
+.. figure:: xtal_core.png
+
+   The drawn core (layout/plot.py from the GDS of layout/xtal_core.tcl).
 
 Phase noise
 -----------
 
-ngspice has no periodic noise analysis, and its devices make no noise in a
-transient run. The phase noise will therefore be an estimate from a .noise run of
-the linear circuit, and it will be labelled as such. The estimate is an open item:
-the model bench that makes it is not built yet, and no figure is given here.
+ngspice has no periodic noise analysis, so the phase noise is an estimate. A .noise
+run of the core at the searched code, with the motional arm open, gives every
+device's noise referred into the arm (the collector current noise and Rf's among
+them), and Leeson's form with the loaded Q turns it into sideband noise. Flicker
+noise and its upconversion are not included, so the estimate is optimistic close to
+the carrier. The estimate from the model bench in the same CI run, in dBc/Hz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+   * - tt
+     - -142.8 (estimate)
+     - -160.7 (estimate)
+     - -164.7 (estimate)
+   * - slow
+     - -142.8 (estimate)
+     - -160.5 (estimate)
+     - -164.4 (estimate)
+   * - fast
+     - -142.0 (estimate)
+     - -160.0 (estimate)
+     - -164.0 (estimate)
 
 Trim residual
 -------------
 
 The production trim takes the code from one fixed table for every part. Applied to
 10 mismatch samples at each corner, each with a crystal at -30, 0 and +30 ppm from
-nominal, it leaves the errors below (model on extracted capacitance, ``make trim``).
+nominal, it leaves the errors below (model on extracted capacitance, ``make trim`` at commit
+83b85d0, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -396,19 +468,20 @@ centre at every corner, since code 32 is 18.8 ppm high at tt.
 Open items
 ----------
 
-The following is not built or not met yet. Every other locked row is met.
+Every locked row is met in the CI run above. The following is not met, not built or
+not run:
 
-- The search logic (xtal_search) with its self-checking bench, its reset test, its
-  stock OpenROAD flow and its planted fault.
-- The model bench, which compares the model's steady amplitude with the transistors
-  and makes the phase noise estimate.
-- The tracking after done, and its case of a search run hot and then cooled.
-- At the crossings of the operating ranges, the nominal detector trip reaches
-  93.26 mV with fast transistors against slow passives, and its release falls to
-  76.13 mV with slow transistors against fast passives, outside 77 to 93 mV.
-- At the crossing of slow transistors and fast passives, the wake-up bench stops
-  with "timestep too small" 6.4 us after enable, so self-bias settling and AMPHI
-  through enable are not shown there.
+- At the crossings of the operating ranges (``make crossings``, outside CI), the
+  nominal detector trip reaches 93.26 mV with fast transistors against slow
+  passives, and its release falls to 76.13 mV with slow transistors against fast
+  passives, outside 77 to 93 mV.
 - The DAC, detector and squarer are not drawn, and their rows are on schematics.
 - The trim range is off centre, so a crystal 30 ppm high cannot be trimmed to
   within 10 ppm at fast (no row of the specification covers it).
+- The large-signal Zc1 tables settle each drive step for 20 cycles against a bias
+  time constant of about 45 cycles, so the steady amplitudes above (the searched
+  amplitude, the floor and the model bench's transistor figures) read 4 to 7 % low.
+  The start-up time reads long for the same reason.
+- The phase noise is an estimate without flicker noise.
+- The trim table is taken at bias code 8 only, and how much the relative pulling
+  moves with the bias code has not been run.

@@ -139,3 +139,10 @@ low-ESR and bank benches and the layout checks added. Its bench wall times, adde
 corners and samples: pulling 40 minutes (30 samples, one of which needed the repeats
 above), osc 31, clamp 21, search 16, locus 15, trip 11, startup 7, power 7 (tt only),
 lowesr 6, and the rest under 2.
+
+With every network point from one S-parameter run, and with the model, logic and
+flow benches and the logic's planted fault added, the CI run of 2026-12-25 on commit
+4b6601d took 22 minutes and 130.5 CPU-minutes. Its bench wall times, added over
+corners and samples: osc 27 minutes, pulling 21 (30 samples), clamp 18, search 13,
+trip 9, locus 7, lowesr 5.5, power 5.5 (tt only), startup 5, model 5, flow 2.2
+(one run), and the rest under 2. The faults took 3.6 minutes.

@@ -57,9 +57,9 @@ doc/trim.rst the production trim procedure.
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from the full sign-off of the CI
-run of 2026-12-25 on commit 6852a6b (`bash .ci/run` on a clean clone with an empty
-HOME, 8 cores: 25 minutes and 164.5 CPU-minutes). The core is simulated as its
+Every figure below comes from the full sign-off of the CI run of 2026-12-25 on commit
+4b6601d (`bash .ci/run` on a clean clone with an empty HOME, 8 cores: 22 minutes and
+130.5 CPU-minutes), in which both configurations ended in SIGNOFF PASS. The core is simulated as its
 extracted layout (Magic's extraction with parallel fingers merged, both banks
 included), and the DAC, detector and squarer as schematics. Rows marked model are the
 project's Python model fed by transistor figures from the same runs. Each figure is
@@ -86,23 +86,33 @@ row has them.
 | AMPHI rises in the whole-circuit run above the trip | 1 | 1 | extracted core | met |
 | Bias loop phase margin | at least 45 deg | 91.1 deg (fast) | extracted core | met |
 | Enable to settled self-biased nodes | at most 100 us | 26.7 us (slow) | extracted core | met |
-| AMPHI through enable, arm open | at most 0.5 V | 1.6 uV (tt) | extracted core | met |
+| AMPHI through enable, arm open | at most 0.5 V | 9.0 uV (slow) | extracted core | met |
 | Highest off plate of both banks through enable and full-bias drive | at most 1.32 V | 0.920 V (fast) | extracted core | met |
 | Highest off plate of one bank through enable, 10 samples at fast | at most 1.32 V | 0.905 V | schematic bank | met |
 | Detector trip, 10 samples a corner | 77 to 93 mV | 81.97 to 91.42 mV | schematic detector | met |
 | Detector release, 10 samples a corner | 77 to 93 mV | 78.52 to 88.23 mV | schematic detector | met |
-| Lowest amplitude between first trip and done | at least 70 mV | 80.6 mV (fast) | model on extracted Zc1 | met |
+| Lowest amplitude between first trip and done | at least 70 mV | 80.63 mV (fast) | model on extracted Zc1 | met |
 | 20 ohm crystal at codes 16 and 31: collector | below 1.5 V | 1.078 V (slow, code 31) | extracted core | met |
 | 20 ohm crystal at codes 16 and 31: highest off plate | at most 1.32 V | 0.955 V (slow, code 31) | extracted core | met |
-| Model steady amplitude against transistors | at most 15 % | | | not built, pending |
-| Search logic bench, reset test and flow | | | | not built, pending |
+| Model steady amplitude against transistors | at most 15 % | 4.365 % (fast) | model against extracted Zc1 | met |
+| Search logic bench, failed checks | 0 | 0 | RTL in Icarus against the model | met |
+| Search logic reset test, unknown outputs | 0 | 0 | RTL in Icarus | met |
+| Search logic flow, routing and DRC violations | 0 | 0 | stock OpenROAD flow | met |
+| Search logic setup slack at 32 MHz, 5 % derate, slow / fast Liberty | at least 0 ns | 20.587 / 23.083 ns | stock OpenROAD flow | met |
+| Search logic hold slack, 5 % derate, slow / fast Liberty | at least 0 ns | 0.583 / 0.086 ns | stock OpenROAD flow | met |
 
 The drawn core's own configuration (signoff/xtal_core.toml) ends in SIGNOFF PASS in
 the same run: zero DRC errors, an LVS match, -Re{Zc} of the extracted core alone at
 least 398.5 ohm at trim codes 0 and 63, and its planted fault caught. Its area is
-145,232 um2. signoff/pending lists every row and part not yet met or built: the search
-RTL with its bench, reset test and flow, the model bench, and the detector and wakeup
-cases of the crossings.
+145,232 um2. The whole oscillator's three planted faults were caught as well: two in
+the analog blocks, and one in the search logic (a failed trial's code kept on bias). signoff/pending
+lists what is still not met: the detector's trip and release at two crossings of the
+operating ranges, outside CI. The phase noise is an estimate from the model bench
+(-142.8, -160.7 and -164.7 dBc/Hz at 1, 10 and 100 kHz at tt), and the datasheet
+gives it at every corner with the trim procedure's residual and the plots. The
+steady amplitudes that come from Zc1 tables (the searched amplitude, the floor and
+the model bench's transistor figures) read 4 to 7 % low, because each drive step
+settles for 20 cycles against a bias time constant of about 45 (doc/notes/benches.rst).
 
 ## Use
 
@@ -111,8 +121,8 @@ Icarus Verilog 12 or later, the stock OpenROAD flow with its ihp-sg13g2 platform
 `FLOW_HOME` (with `openroad` and `yosys` on the path), Python 3.11, GNU make and
 `patch`. The Python packages, KLayout's module among them,
 come from requirements.txt into .venv, cocotb among them. The sign-off tool `signoff` must be installed. It is the project's
-sign-off: only a last line of SIGNOFF PASS is signed off. While rows stay on
-signoff/pending, `signoff run` ends in SIGNOFF OPEN.
+sign-off: only a last line of SIGNOFF PASS is signed off. While rows of a
+configuration stay on signoff/pending, its `signoff run` ends in SIGNOFF OPEN.
 
 Set up and run the main bench (the whole oscillator one code either side of the
 search's result) at the typical corner:
