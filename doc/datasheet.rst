@@ -127,8 +127,8 @@ them. Every figure comes from the full sign-off of the CI run of 2026-12-25 on
 commit 4b6601d (``bash .ci/run`` on a clean clone with an empty HOME, ``signoff
 run`` on both configurations), which ended in SIGNOFF PASS for both. In that run the
 core is its extracted layout and the DAC, detector and squarer are schematics.
-signoff's own table labels the rows "met on the schematic", because three of the
-four blocks are schematics. A source of model means the project's Python model fed
+signoff's own table labels the rows "met on the schematic", although the run's
+netlist holds the extracted core. A source of model means the project's Python model fed
 by transistor figures from the same run. The logic rows come from Icarus and from
 the stock flow, which are judged at one corner.
 
