@@ -151,11 +151,13 @@ Second review
        spread from 73 to 94 mV over 10 samples at tt.
      - Sixteen followers a side, because the kit's npn mismatch does not shrink with
        Nx, and larger sinks, input pair and mirror load. The trip sigma fell from
-       6.1 to about 3.2 mV, which still leaves samples outside the window at slow
-       and fast.
+       6.1 to about 3.2 mV, which still left samples outside the window at slow
+       and fast. A later rework of the detector (its design notes) brought every
+       sample inside.
      - trip bench, 10 samples at each corner, rows of the project's own for trip and
-       release within 77 to 93 mV. The rows are on the pending list with their
-       measured spread.
+       release within 77 to 93 mV, met in the CI run on commit 4b6601d (trip 81.97 to
+       91.42 mV, release 78.52 to 88.23 mV). The detector's nominal trip and release
+       at two crossings of the operating ranges stay on the pending list.
    * - RR6
      - medium
      - The core and the two banks are drawn and extracted apart, so XIN-XOUT coupling
