@@ -93,13 +93,14 @@ def measure(text, name):
 def read_table(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of column name to array. A missing, empty or garbled file
-    raises, so a failed run never reads as data.
+    Returns a dict of column name to array. Lines that start with # are notes. A
+    missing, empty or garbled file raises, so a failed run never reads as data.
     """
     path = Path(path)
     if not path.exists():
         raise SimulationError("missing %s" % path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
     if len(lines) < 2:
         raise SimulationError("no data in %s" % path)
     names = lines[0]

@@ -30,21 +30,15 @@ def table_rows(rows, pull):
 
 def read_stored(path=TABLE):
     """The fixed table's relative frequency of every code, as fractions."""
-    path = Path(path)
-    if not path.exists():
+    if not Path(path).exists():
         raise spice.SimulationError("missing %s (make trim-table)" % path)
-    lines = [line.split() for line in path.read_text().splitlines()
-             if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise spice.SimulationError("%s does not start with the columns %s"
+    data = spice.read_table(path)
+    if tuple(data) != COLUMNS:
+        raise spice.SimulationError("%s does not hold exactly the columns %s"
                                     % (path, " ".join(COLUMNS)))
-    try:
-        rows = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError as error:
-        raise spice.SimulationError("garbled %s: %s" % (path, error)) from None
-    if rows.shape != (trim.CODES, len(COLUMNS)) or not np.all(np.isfinite(rows)):
-        raise spice.SimulationError("%s must hold %d finite rows of %d columns"
-                                    % (path, trim.CODES, len(COLUMNS)))
+    rows = np.column_stack([data[name] for name in COLUMNS])
+    if rows.shape[0] != trim.CODES:
+        raise spice.SimulationError("%s must hold %d rows" % (path, trim.CODES))
     if not np.array_equal(rows[:, 0], np.arange(trim.CODES)):
         raise spice.SimulationError("%s must list codes 0 to %d in order"
                                     % (path, trim.CODES - 1))

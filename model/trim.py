@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .pulling import MID_CODE
+
 WIDTH = 6
 
 
@@ -25,7 +27,6 @@ def successive_approximation(frequency, target_hz, width=WIDTH):
     return code if abs(here - target_hz) <= abs(above - target_hz) else code + 1
 
 
-MID_CODE = 32
 CODES = 2 ** WIDTH
 
 

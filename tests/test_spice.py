@@ -47,3 +47,11 @@ def test_environment_outside_signoff(monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.environment()
 
+
+
+def test_read_table_skips_notes(tmp_path):
+    path = tmp_path / "noted.txt"
+    path.write_text("# generated\ncode value\n# a note\n0 1.5\n1 -2.5\n")
+    table = spice.read_table(path)
+    assert list(table) == ["code", "value"]
+    assert list(table["value"]) == [1.5, -2.5]
