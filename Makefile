@@ -5,7 +5,9 @@ CONFIG := signoff/xtal.toml
 CORNER ?= tt
 BENCHES := zc locus search clamp pulling duty startup power osc loop wakeup trip bank lowesr logic flow model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_GDS := build/gds/xtal_core.gds
+DRAWN := $(basename $(notdir $(filter-out layout/xtal_bank.tcl,$(wildcard layout/xtal_*.tcl))))
+GDS := $(DRAWN:%=build/gds/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
 
 .PHONY: setup test unit signoff main pending rm20 crossings gds layout rules plot trim trim-table plots $(BENCHES)
 
@@ -24,34 +26,50 @@ unit: setup
 	$(PYTHON) -m pytest -v tests
 
 # Run each configuration, the drawn core's too, and fail if any fails
-signoff: setup
+signoff: setup $(EXTRACTED)
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
 
-# Draw the core with Magic and add the rhigh layers that Magic leaves out
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+# Draw every cell again with Magic, then extract each one
 gds: setup
-	rm -f $(CORE_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/xtal_core.tcl < /dev/null
-	test -f $(CORE_GDS)
-	$(PYTHON) layout/rhigh_layers.py $(CORE_GDS)
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
 
-# Extract the core and merge its parallel fingers into the netlist that the benches simulate
-layout: gds
-	rm -f build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice
-	signoff extract layout/extract.toml xtal_core
-	$(PYTHON) layout/merge_parallel.py build/extracted/xtal_core.spice build/extracted/xtal_core_merged.spice \
-		--schematic ip/xtal_core.spice
+layout: setup
+	rm -f $(GDS) $(EXTRACTED) $(DRAWN:%=build/extracted/%.spice)
+	$(MAKE) $(EXTRACTED)
 
-# Measure the latch-up tie distance and the wide-metal spacing on the drawn core
-rules: gds
-	$(PYTHON) layout/check_rules.py $(CORE_GDS) xtal_core
+# Draw one cell and add the rhigh layers that Magic leaves out
+build/gds/%.gds: layout/%.tcl layout/draw.tcl | setup
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -f $@
+	$(PYTHON) layout/rhigh_layers.py $@
+
+build/gds/xtal_core.gds: layout/xtal_bank.tcl
+
+# Extract one cell and merge its parallel fingers into the netlist that the benches simulate
+build/extracted/%.spice: build/gds/%.gds ip/%.spice layout/extract.toml
+	rm -f $@
+	signoff extract layout/extract.toml $*
+
+build/extracted/%_merged.spice: build/extracted/%.spice
+	$(PYTHON) layout/merge_parallel.py $< $@ --schematic ip/$*.spice
+
+# Measure the latch-up tie distance and the wide-metal spacing on every drawn cell
+rules: $(GDS)
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/check_rules.py build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # Draw the core's picture for the documents
-plot: gds
-	$(PYTHON) layout/plot.py $(CORE_GDS) doc/xtal_core.png
+plot: build/gds/xtal_core.gds
+	$(PYTHON) layout/plot.py build/gds/xtal_core.gds doc/xtal_core.png
 
 pending:
 	@echo "signoff/pending:"
@@ -60,25 +78,25 @@ pending:
 # Run the main bench at the typical corner
 main: osc
 
-$(BENCHES): setup
+$(BENCHES): setup $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the search with a 20 ohm crystal (a legal crystal well below the worst case)
-rm20: setup
+rm20: setup $(EXTRACTED)
 	XTAL_RM=20 signoff sim $(CONFIG) search --corner tt
 
 # Run each block's shortest bench at the crossings of the specification's ranges (outside CI)
-crossings: setup layout
+crossings: setup $(EXTRACTED)
 	signoff run -j 2 crossings/xtal_crossings.toml
 
 # Store the fixed trim table from the extracted core at tt with no mismatch
-trim-table: setup
+trim-table: setup $(EXTRACTED)
 	signoff sim $(CONFIG) trimtable --corner tt
 	$(PYTHON) -m benches.trim store build/signoff/xtal.sim.trimtable/spec/trimtable/tt/pulling_table.txt \
 		doc/trim_table.txt
 
 # Trim 10 mismatch samples a corner with crystals 30 ppm either side (outside CI)
-trim: setup
+trim: setup $(EXTRACTED)
 	signoff sim -j 2 $(CONFIG) trim --corner tt,slow,fast --samples 10
 	$(PYTHON) -m benches.trim summary build/signoff/xtal.sim.trim/spec/trim tt,slow,fast 10
 
