@@ -157,7 +157,8 @@ def trip_release():
 
 
 def main():
-    print("detector: ramping %g to %g mV at 24 MHz" % (LOW_MV, HIGH_MV), flush=True)
+    print("detector: ramping from %g mV at %g mV/us at 24 MHz" % (START_MV, RATE_MV_PER_US),
+          flush=True)
     trip, release, power = simulate()
     print("trip_mv = %.2f" % trip)
     print("release_mv = %.2f" % release)

@@ -130,3 +130,13 @@ def test_deck_turns_the_envelope_at_amphi():
     assert "v(amphi) > 0.6" in body
     assert "v(amphi) < 0.6" in body
     assert ".tran 100n %su 0 4n" % detector.END_US in body
+
+
+def test_main_prints_every_figure(monkeypatch, capsys):
+    monkeypatch.setattr(detector, "simulate", lambda: (86.0, 81.5, 40.25))
+    detector.main()
+    printed = capsys.readouterr().out
+    assert "trip_mv = 86.00" in printed
+    assert "release_mv = 81.50" in printed
+    assert "hysteresis_mv = 4.50" in printed
+    assert "power_uw = 40.25" in printed
