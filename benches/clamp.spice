@@ -33,10 +33,11 @@ Xclk1 clk_b1 clkout vddd 0 sg13g2_inv_1
 Xclk2 clk_b2 clkout vddd 0 sg13g2_inv_1
 Xclk3 clk_b3 clkout vddd 0 sg13g2_inv_1
 
-* crystal, preloaded to full-bias drive by a 2 V sine in its arm from 3 to 8.3 us
+* crystal, preloaded past its steady full-bias drive by a sine in its arm from 3 to 8.3 us
+.param kick_v=3
 Xarm xin arm_sense xtal_motional rm=60
 Vsense arm_sense arm_kick 0
-Bkick arm_kick xout V = 2 * sin(150796447.372 * time) * ((time > 3u) && (time < 8.3u) ? 1 : 0)
+Bkick arm_kick xout V = {kick_v} * sin(150796447.372 * time) * ((time > 3u) && (time < 8.3u) ? 1 : 0)
 
 * 0.5 ns steps: at 1 ns trap stopped on the npn at the fast corner, and the
 * collector peak read 30 mV low
@@ -46,7 +47,13 @@ save v(xout) v(xin) i(vsense) v(xosc.xcore.xbank1_plate0) v(xosc.xcore.xbank1_pl
 tran 0.5n 32u 0 0.5n
 meas tran collector_max_v max v(xout) from=0 to=32u
 meas tran arm_peak_a max i(vsense) from=9u to=15u
-meas tran base_drive_v pp v(xin) from=12u to=15u
+meas tran base_drive_v pp v(xin) from=14u to=15u
+* The arm must not grow before the disable, so it carries at least the steady
+* code-31 current that the circuit holds with this crystal.
+meas tran arm_early max i(vsense) from=11u to=12u
+meas tran arm_late max i(vsense) from=14u to=15u
+let drive_ratio = arm_late / arm_early
+echo "drive_ratio = $&drive_ratio"
 * highest off-bit switch drain of both banks, which the enable step and the drive lift
 let plate_max = 0
 foreach bank 1 2

@@ -4,11 +4,12 @@ import sys
 
 from . import detector, preload, sequence, spice
 
-# The growing code is preloaded 6% above the trip, so its run asks AMPHI to rise, at
-# the cost of a slightly lower margin. At 4% the slow corner's comparator switched
-# only in the last cycles of the run. The decaying code's steady amplitude can lie
-# a few mV under the release, so its run stays at the trip.
-PRELOAD = {1: 1.06, -1: 1.0}
+# The growing code starts 6% above the trip and the decaying code 6% below the
+# release, so each run asks AMPHI for a definite level. At 4% the slow corner's
+# comparator switched only in the last cycles of the run. The decaying run's
+# margin is then read below the release, which is where the search needs that
+# code to fail.
+PRELOAD = {1: (0, 1.06), -1: (1, 0.94)}
 LEVELS = {True: "high", False: "low", None: "toggling"}
 
 
@@ -29,7 +30,8 @@ def main():
     figures, ratios, states = {}, [], []
     for code, sign, figure in ((result + 1, 1, "grow_margin_ohm"),
                                (result - 1, -1, "decay_margin_ohm")):
-        current = tables.current_for(code, PRELOAD[sign] * levels[0])
+        level, ratio = PRELOAD[sign]
+        current = tables.current_for(code, ratio * levels[level])
         data, window = preload.simulate(code, trim, current, rm, "osc")
         rneg = preload.closed_loop(data, window, rm)
         ratio = preload.clock_ratio(data, window, vddd)

@@ -15,6 +15,8 @@ def main():
     rm = sequence.motional_resistance()
     code = trace.result
     steady = sequence.steady(tables, code, rm)
+    if steady <= 0:
+        raise spice.SimulationError("code %d holds no steady amplitude" % code)
     current = tables.current_for(code, steady)
     data, window = preload.simulate(code, trim, current, rm, "power", MEASURE_CYCLES)
     total = preload.power(data, window, spice.corner_param("vdd"), spice.corner_param("vddd"))

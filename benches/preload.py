@@ -104,10 +104,11 @@ def detector_state(data, window, vddd, levels, cycles=DETECTOR_CYCLES):
 
 
 def agreement(states):
-    """1 when AMPHI starts low, follows the amplitude in every run, and rises in one."""
+    """1 when AMPHI starts low, follows the amplitude in every run, and is high in one and low in another."""
     definite = [(high, expected) for _, high, expected, _ in states if expected is not None]
     rose = any(expected for _, expected in definite)
-    return int(rose and all(high == expected for high, expected in definite)
+    fell = any(expected is False for _, expected in definite)
+    return int(rose and fell and all(high == expected for high, expected in definite)
                and all(start_high is False for *_, start_high in states))
 
 

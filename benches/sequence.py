@@ -9,7 +9,9 @@ from . import trimcode, zc1
 
 # wait pin at the 32 MHz search clock: four relaxation times of a 60 ohm crystal,
 # three times that for 20 ohm
-WAIT_TICKS = {60.0: 1100, 20.0: 3300}
+WAIT_TICKS = {60.0: 1400, 20.0: 4200}
+# a code that settles this close to the release must relax within the wait
+NEAR_RELEASE = 10e-3
 
 
 def motional_resistance():
@@ -40,17 +42,34 @@ def run(detector_levels, trim_code=None, name="search"):
     for time, code, passed in trace.trials:
         log("  %.3f ms code %2d %s" % (1e3 * time, code, "passed" if passed else "failed"))
     log("result code %d, done at %.3f ms" % (trace.result, 1e3 * trace.done))
+    short = short_waits(tables, release, rm, WAIT_TICKS[rm] * timing.tick_s)
+    if short:
+        raise RuntimeError("held for less than four relaxation times: " + ", ".join(
+            "code %d (steady %.1f mV, relaxation %.3f ms)" % (code, 1e3 * steady, 1e3 * tau)
+            for code, steady, tau in short))
+    return trace, tables, trim_code
+
+
+def short_waits(tables, release, rm, wait_s, band=NEAR_RELEASE):
+    """Visited codes that settle within band of the release yet relax too slowly for the wait.
+
+    Returns (code, steady amplitude, relaxation time) for each code whose steady
+    amplitude lies within band of the release and whose four relaxation times exceed
+    the wait. Every visited code's steady point and relaxation time is logged.
+    """
+    short = []
     for code in sorted(tables.tables):
         rows = [(a, r) for a, r, _ in sorted(tables.table(code).tolist())]
         try:
+            level = search.steady_amplitude(rows, rm)
             tau = search.relaxation_time(rows, rm)
-            log("  code %2d: steady %.1f mV, relaxation %.3f ms" % (
-                code, 1e3 * search.steady_amplitude(rows, rm), 1e3 * tau))
-            if 4 * tau > WAIT_TICKS[rm] * timing.tick_s:
-                log("  code %2d: the wait is shorter than four relaxation times" % code)
         except ValueError as error:
             log("  code %2d: %s" % (code, error))
-    return trace, tables, trim_code
+            continue
+        log("  code %2d: steady %.1f mV, relaxation %.3f ms" % (code, 1e3 * level, 1e3 * tau))
+        if abs(level - release) <= band and 4 * tau > wait_s:
+            short.append((code, level, tau))
+    return short
 
 
 def steady(tables, code, rm):

@@ -20,27 +20,37 @@ module xtal_search_reset;
 
     task automatic sample(input string where);
         samples = samples + 1;
-        if ((^{bias, done}) === 1'bx) begin
+        if ((^bias) === 1'bx) begin
             unknowns = unknowns + 1;
-            $display("unknown output %s: bias %b, done %b", where, bias, done);
+            $display("unknown bias %s: %b", where, bias);
+        end
+        if ((^done) === 1'bx) begin
+            unknowns = unknowns + 1;
+            $display("unknown done %s: %b", where, done);
         end
     endtask
 
-    // Reset with en and amp_hi held, then run past blanking into the trials; the
-    // first reset comes before any clock edge, so that a register without reset stays x
-    task automatic scenario(input logic en_value, input logic amp_value);
+    // Hold en and amp_hi at their reset levels, unknown included, through reset,
+    // then drive known levels and run past blanking into the trials. The first reset
+    // comes before any clock edge, so that a register without reset stays x.
+    task automatic scenario(input logic reset_en, input logic reset_amp,
+                            input logic run_en, input logic run_amp);
         string name;
-        name = $sformatf("en %b, amp_hi %b", en_value, amp_value);
+        name = $sformatf("en %b, amp_hi %b in reset, then en %b, amp_hi %b",
+                         reset_en, reset_amp, run_en, run_amp);
         $display("reset with %s", name);
-        en = en_value;
-        amp_hi = amp_value;
+        en = reset_en;
+        amp_hi = reset_amp;
         rst_n = 1'b0;
         #1 sample({name, ", reset asserted"});
         repeat (4) begin
             @(negedge clk);
             sample({name, ", in reset"});
         end
+        @(negedge clk);
         rst_n = 1'b1;
+        en = run_en;
+        amp_hi = run_amp;
         repeat (4000) begin
             @(negedge clk);
             sample({name, ", after reset"});
@@ -52,7 +62,8 @@ module xtal_search_reset;
         levels = 3'bx10;
         for (int e = 0; e < 3; e++)
             for (int a = 0; a < 3; a++)
-                scenario(levels[e], levels[a]);
+                for (int r = 0; r < 4; r++)
+                    scenario(levels[e], levels[a], r[1], r[0]);
         $display("reset test: %0d samples", samples);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -134,6 +134,10 @@ class Tables:
     def current_for(self, code, amplitude):
         """Drive current that gave a base amplitude, interpolated in the table."""
         rows = self.table(code)
+        low, high = np.min(rows[:, 0]), np.max(rows[:, 0])
+        if not low <= amplitude <= high:
+            raise spice.SimulationError("code %d asked for %.1f mV, outside its table's %.1f to %.1f mV"
+                                        % (code, 1e3 * amplitude, 1e3 * low, 1e3 * high))
         order = np.argsort(rows[:, 0])
         currents = np.asarray(self.currents(code))[order]
         return float(np.interp(amplitude, rows[order, 0], currents))

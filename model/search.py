@@ -23,7 +23,7 @@ INTERVAL_WAITS = 8
 @dataclass
 class Timing:
     clock_hz: float = 32e6
-    wait_ticks: int = 1100
+    wait_ticks: int = 1400
     blank_ticks: int = BLANK_TICKS
 
     @property

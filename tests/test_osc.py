@@ -48,9 +48,14 @@ def test_toggling_amphi_agrees_with_nothing_and_missing_amphi_fails():
 def test_agreement_needs_a_rise_from_low_in_both_orders():
     assert preload.agreement([(0.09, True, True, False), (0.08, False, False, False)]) == 1
     assert preload.agreement([(0.08, False, False, False), (0.09, True, True, False)]) == 1
-    assert preload.agreement([(0.09, True, True, False), (0.085, True, None, False)]) == 1
     assert preload.agreement([(0.09, False, True, False), (0.08, False, False, False)]) == 0
     assert preload.agreement([(0.09, True, True, False), (0.08, True, False, False)]) == 0
     assert preload.agreement([(0.085, False, None, False), (0.08, False, False, False)]) == 0
     assert preload.agreement([(0.09, True, True, True), (0.08, False, False, False)]) == 0
     assert preload.agreement([(0.09, True, True, None), (0.08, False, False, False)]) == 0
+
+
+def test_agreement_needs_a_definite_low_in_both_orders():
+    assert preload.agreement([(0.09, True, True, False), (0.085, True, None, False)]) == 0
+    assert preload.agreement([(0.085, False, None, False), (0.09, True, True, False)]) == 0
+    assert preload.agreement([(0.09, True, True, False), (0.095, True, True, False)]) == 0

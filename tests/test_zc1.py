@@ -66,3 +66,13 @@ def test_partial_tables_keep_full_scale_whole(monkeypatch):
     with pytest.raises(spice.SimulationError):
         tables.rneg(8, 0.030)
     assert tables.current_for(8, 0.084) == pytest.approx(210e-6)
+
+
+def test_current_for_an_amplitude_outside_the_table_fails(monkeypatch):
+    monkeypatch.setattr(zc1, "measure", lambda code, trim, currents, name: np.array(
+        [(400 * c, 100.0, 900) for c in currents]))
+    tables = zc1.Tables(37, partial=zc1.SETTLED_CURRENTS)
+    assert tables.current_for(8, 0.070) == pytest.approx(175e-6)
+    for amplitude in (0.0, 0.030, 0.2):
+        with pytest.raises(spice.SimulationError):
+            tables.current_for(8, amplitude)
