@@ -14,11 +14,14 @@ from scipy.special import i0e, i1e
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# Crystal of the specification
-LM = 8.8011e-3
+# Crystal of the specification, ordered for 24 MHz at the load of trim code 32
+FREQUENCY = 24e6
 CM = 5e-15
 C0 = 3e-12
 RM = 60.0
+# code 32's load from the extracted core at tt, from the fixed trim table's pulling
+LOAD = 4.1025e-12
+LM = 1.0 / ((2 * math.pi * FREQUENCY / (1 + CM / (2 * (C0 + LOAD)))) ** 2 * CM)
 
 
 def thermal_voltage(temp_c):

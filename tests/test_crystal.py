@@ -38,3 +38,24 @@ wrdata decay.txt i(vsense)
 def test_trapezoidal_keeps_the_crystal_q(tmp_path):
     sigma = free_decay(tmp_path, "trap")
     assert sigma == pytest.approx(-pierce.RM / (2 * pierce.LM), rel=0.01)
+
+
+def crystal_lm():
+    for line in (ROOT / "benches" / "crystal.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "Lm":
+            return float(fields[3].rstrip("m")) * 1e-3
+    raise AssertionError("no Lm in crystal.spice")
+
+
+def test_bench_crystal_matches_the_model():
+    assert crystal_lm() == pytest.approx(pierce.LM, rel=1e-6)
+
+
+def test_nominal_load_is_the_trim_tables_mid_code():
+    table = spice.read_table(ROOT / "doc" / "trim_table.txt")
+    mid = list(table["code"]).index(32)
+    pulling = pierce.CM / (2 * (pierce.C0 + pierce.LOAD))
+    assert 1e6 * pulling == pytest.approx(table["pulling_ppm"][mid], abs=0.05)
+    frequency = pierce.series_resonance() * (1 + 1e-6 * table["pulling_ppm"][mid])
+    assert frequency == pytest.approx(24e6, abs=24e6 * 0.1e-6)
