@@ -1,7 +1,6 @@
 """Model bench: the chapter's steady amplitude against the transistors' Zc1."""
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -26,8 +25,6 @@ DRIVE_FACTORS = (0.85, 1.0, 1.2)
 EXTEND_FACTOR = 1.35
 EXTRA_STEPS = 4
 
-# Settling cycles of each drive step; zc1's own unless MODEL_SETTLE_CYCLES is set
-SETTLE_VARIABLE = "MODEL_SETTLE_CYCLES"
 
 OFFSETS = (1e2, 3e2, 1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6)
 REPORTED = {1e3: "noise_1khz_dbc", 1e4: "noise_10khz_dbc", 1e5: "noise_100khz_dbc"}
@@ -161,26 +158,22 @@ def crossing(rows, rm=pierce.RM):
     return search.steady_amplitude(pairs, rm), None
 
 
-def settle_cycles():
-    text = os.environ.get(SETTLE_VARIABLE, str(zc1.SETTLE_CYCLES))
-    try:
-        cycles = int(text)
-    except ValueError:
-        raise ValueError("%s=%s is not a whole number of cycles" % (SETTLE_VARIABLE, text)) from None
-    if cycles < 1:
-        raise ValueError("%s must be at least 1" % SETTLE_VARIABLE)
-    return cycles
-
-
 def transistor_amplitude(code, trim, guess, rm=pierce.RM):
-    """Steady amplitude from a partial Zc1 table whose drive steps bracket -Re{Zc1} = rm."""
+    """Steady amplitude from a partial Zc1 table whose drive steps bracket -Re{Zc1} = rm.
+
+    The bracketing pair is then measured again with settled steps, which sets the
+    amplitude.
+    """
     currents = [guess * factor for factor in DRIVE_FACTORS]
-    settle = settle_cycles()
-    rows = zc1.measure(code, trim, currents, "model", settle=settle)
-    for step in range(EXTRA_STEPS):
-        amplitude, direction = crossing(rows, rm)
+    rows = zc1.measure(code, trim, currents, "model")
+    for step in range(EXTRA_STEPS + 1):
+        _, direction = crossing(rows, rm)
         if direction is None:
+            amplitude = zc1.settled_crossing(code, trim, rows, currents, rm,
+                                             "model_settled_b%d_" % code)
             return amplitude, rows, currents
+        if step == EXTRA_STEPS:
+            break
         if direction == "up":
             current = max(currents) * EXTEND_FACTOR
         else:
@@ -188,12 +181,9 @@ def transistor_amplitude(code, trim, guess, rm=pierce.RM):
         log("code %d: -Re{Zc1} = %.0f ohm lies %s the table, adding %.1f uA"
             % (code, rm, "above" if direction == "up" else "below", 1e6 * current))
         currents.append(current)
-        extra = zc1.measure(code, trim, [current], "model_extra%d" % step, settle=settle)
+        extra = zc1.measure(code, trim, [current], "model_extra%d" % step)
         rows = np.vstack([rows, extra])
-    amplitude, direction = crossing(rows, rm)
-    if direction is not None:
-        raise spice.SimulationError("code %d: no steady amplitude within the drive steps" % code)
-    return amplitude, rows, currents
+    raise spice.SimulationError("code %d: no steady amplitude within the drive steps" % code)
 
 
 def worst_error(model, transistors):

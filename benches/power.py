@@ -4,7 +4,7 @@ import sys
 
 from model import pulling
 
-from . import detector, preload, sequence, spice
+from . import detector, preload, sequence, spice, zc1
 
 MEASURE_CYCLES = 100
 
@@ -14,9 +14,7 @@ def main():
     trace, tables, trim = sequence.run(levels, trim_code=pulling.MID_CODE, name="power_search")
     rm = sequence.motional_resistance()
     code = trace.result
-    steady = sequence.steady(tables, code, rm)
-    if steady <= 0:
-        raise spice.SimulationError("code %d holds no steady amplitude" % code)
+    steady = zc1.settled_steady(tables, code, rm)
     current = tables.current_for(code, steady)
     data, window = preload.simulate(code, trim, current, rm, "power", MEASURE_CYCLES)
     total = preload.power(data, window, spice.corner_param("vdd"), spice.corner_param("vddd"))

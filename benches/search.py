@@ -1,13 +1,13 @@
 """Search bench: the searched code's steady base amplitude."""
 
-from . import detector, sequence
+from . import detector, sequence, zc1
 
 
 def main():
     levels = detector.trip_release()
     trace, tables, _ = sequence.run(levels)
     rm = sequence.motional_resistance()
-    base = sequence.steady(tables, trace.result, rm)
+    base = zc1.settled_steady(tables, trace.result, rm)
     print("base_mv = %.4g" % (1e3 * base))
     print("trip_mv = %.4g" % (1e3 * levels[0]))
     print("release_mv = %.4g" % (1e3 * levels[1]))

@@ -72,11 +72,6 @@ def short_waits(tables, release, rm, wait_s, band=NEAR_RELEASE):
     return short
 
 
-def steady(tables, code, rm):
-    rows = [(a, r) for a, r, _ in sorted(tables.table(code).tolist())]
-    return search.steady_amplitude(rows, rm)
-
-
 def floor_after_trip(trace):
     """Lowest base amplitude between the first trip and done."""
     values = [a for t, a in zip(trace.time, trace.amplitude)

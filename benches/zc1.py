@@ -96,6 +96,10 @@ CURRENTS = (2e-6, 25e-6, 60e-6, 100e-6, 150e-6, 210e-6, 290e-6, 400e-6)
 # release (about 80 mV), so only full scale needs the small-signal end
 SETTLED_CURRENTS = CURRENTS[3:]
 FULL_SCALE = 31
+# Settling of the steps that set a steady amplitude. The bias loop of Rf moves the
+# base's DC point with the swing with a time constant of about 45 cycles, so a step
+# read after SETTLE_CYCLES gives -Re{Zc1} about 3 ohm low.
+SETTLED_STEP_CYCLES = 120
 
 
 class Tables:
@@ -141,6 +145,46 @@ class Tables:
         order = np.argsort(rows[:, 0])
         currents = np.asarray(self.currents(code))[order]
         return float(np.interp(amplitude, rows[order, 0], currents))
+
+
+def settled_steady(tables, code, rm, settle=SETTLED_STEP_CYCLES, measure_table=None):
+    """Steady amplitude of one code of the tables from drive steps settled for settle cycles."""
+    return settled_crossing(code, tables.trim, tables.table(code), tables.currents(code), rm,
+                            "%s_settled" % tables.name, settle, measure_table)
+
+
+def settled_crossing(code, trim, rows, currents, rm, name, settle=SETTLED_STEP_CYCLES,
+                     measure_table=None):
+    """Steady amplitude from the two drive steps that bracket -Re{Zc1} = rm, settled.
+
+    The short-settled rows show which two drive currents bracket rm. Those two are
+    measured again in one run, each settled for settle cycles, and the pair moves
+    one step while its settled values do not straddle rm.
+    """
+    measure_table = measure_table or measure
+    rows = np.asarray(rows)
+    currents = np.asarray(currents)
+    order = np.argsort(rows[:, 0])
+    rows, currents = rows[order], currents[order]
+    below = np.nonzero(rows[:, 1] <= rm)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise spice.SimulationError("code %d: -Re{Zc1} = %g ohm is not inside its table" % (code, rm))
+    low = below[0] - 1
+    for attempt in range(len(currents) - 1):
+        pair = measure_table(code, trim, list(currents[low:low + 2]), "%s%d" % (name, attempt),
+                             settle=settle)
+        if pair[0][1] > rm >= pair[1][1]:
+            return search_steady(pair, rm)
+        low += 1 if pair[1][1] > rm else -1
+        if not 0 <= low < len(currents) - 1:
+            break
+    raise spice.SimulationError("code %d: settled -Re{Zc1} = %g ohm lies outside its drive steps"
+                                % (code, rm))
+
+
+def search_steady(rows, rm):
+    from model.search import steady_amplitude
+    return steady_amplitude([(a, r) for a, r, _ in rows], rm)
 
 
 def _interpolator(table):

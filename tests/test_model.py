@@ -240,11 +240,13 @@ def synthetic_zc1(steady, transfer=460.0):
 def test_transistor_amplitude_brackets_the_crossing(monkeypatch, steady):
     measure, calls = synthetic_zc1(steady)
     monkeypatch.setattr(bench.zc1, "measure", measure)
-    monkeypatch.delenv(bench.SETTLE_VARIABLE, raising=False)
     amplitude, rows, currents = bench.transistor_amplitude(6, 42, 0.094 / 460.0)
-    assert amplitude == pytest.approx(steady, rel=1e-6)
-    assert len(rows) == len(currents) == 3 + len(calls) - 1
-    assert all(settle == bench.zc1.SETTLE_CYCLES for _, settle in calls)
+    assert amplitude == pytest.approx(steady, rel=0.01)
+    assert len(rows) == len(currents) == 3 + len(calls) - 2
+    assert all(settle is None for _, settle in calls[:-1])
+    pair, settle = calls[-1]
+    assert settle == bench.zc1.SETTLED_STEP_CYCLES
+    assert min(pair) * 460.0 <= steady <= max(pair) * 460.0
 
 
 def test_transistor_amplitude_out_of_reach_fails(monkeypatch):
@@ -252,18 +254,6 @@ def test_transistor_amplitude_out_of_reach_fails(monkeypatch):
     monkeypatch.setattr(bench.zc1, "measure", measure)
     with pytest.raises(spice.SimulationError):
         bench.transistor_amplitude(6, 42, 0.094 / 460.0)
-
-
-@pytest.mark.parametrize("text", ["twenty", "0", "-5", "1.5"])
-def test_settle_cycles_garbled(monkeypatch, text):
-    monkeypatch.setenv(bench.SETTLE_VARIABLE, text)
-    with pytest.raises(ValueError):
-        bench.settle_cycles()
-
-
-def test_settle_cycles_set(monkeypatch):
-    monkeypatch.setenv(bench.SETTLE_VARIABLE, "150")
-    assert bench.settle_cycles() == 150
 
 
 def test_model_amplitude_at_twice_critical():

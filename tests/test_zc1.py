@@ -76,3 +76,57 @@ def test_current_for_an_amplitude_outside_the_table_fails(monkeypatch):
     for amplitude in (0.0, 0.030, 0.2):
         with pytest.raises(spice.SimulationError):
             tables.current_for(8, amplitude)
+
+
+class ShortTables:
+    """Rneg falling with amplitude, amplitude 0.4 V/mA of drive, read `lag` ohm low."""
+
+    name = "case"
+    trim = 37
+
+    def __init__(self, lag):
+        self.lag = lag
+
+    def currents(self, code):
+        return zc1.SETTLED_CURRENTS
+
+    def table(self, code):
+        return np.array([settled_row(c, -self.lag) for c in zc1.SETTLED_CURRENTS])
+
+
+def settled_row(current, shift=0.0):
+    amplitude = 400 * current
+    return (amplitude, 60.0 * (0.1 / amplitude) + shift, 900.0)
+
+
+def settled_measure(asked):
+    def measure_table(code, trim, currents, name, settle):
+        asked.append((list(currents), settle))
+        return np.array([settled_row(c) for c in currents])
+    return measure_table
+
+
+def test_settled_steady_reads_the_settled_crossing():
+    # settled Rneg = 6 / A crosses 60 ohm at 100 mV, between the 210 and 290 uA steps
+    for lag in (0.0, 3.0):
+        asked = []
+        amplitude = zc1.settled_steady(ShortTables(lag), 8, 60.0, settle=120,
+                                       measure_table=settled_measure(asked))
+        assert amplitude == pytest.approx(0.100, rel=0.02)
+        assert asked[-1] == ([210e-6, 290e-6], 120)
+
+
+def test_settled_steady_moves_its_pair_when_the_short_table_misleads():
+    # read 20 ohm low, the short table crosses between 150 and 210 uA
+    asked = []
+    amplitude = zc1.settled_steady(ShortTables(20.0), 8, 60.0, settle=120,
+                                   measure_table=settled_measure(asked))
+    assert [pair for pair, _ in asked] == [[150e-6, 210e-6], [210e-6, 290e-6]]
+    assert amplitude == pytest.approx(0.100, rel=0.02)
+
+
+def test_settled_steady_fails_outside_the_table():
+    with pytest.raises(spice.SimulationError):
+        zc1.settled_steady(ShortTables(0.0), 8, 20.0, measure_table=settled_measure([]))
+    with pytest.raises(spice.SimulationError):
+        zc1.settled_steady(ShortTables(0.0), 8, 200.0, measure_table=settled_measure([]))
