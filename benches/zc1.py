@@ -57,7 +57,6 @@ def analyse(data, currents, windows):
     """Rows of base amplitude, -Re{Zc1} and -Im{Zc1}, one for each drive step."""
     time = data["time"]
     rows = []
-    omega = 2 * np.pi * circuit.FREQUENCY
     for current, (start, stop) in zip(currents, windows):
         base = harmonic.phasor(time, data["v(xin)"], circuit.FREQUENCY, start, stop)
         voltage = base - harmonic.phasor(time, data["v(xout)"], circuit.FREQUENCY, start, stop)

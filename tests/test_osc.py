@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import preload, spice
+from benches import preload
 from benches.circuit import FREQUENCY
 
 LEVELS = (0.0878, 0.0825)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import pierce, pulling, trim
+from model import pulling, trim
 
 OMEGA = 2 * math.pi * 24e6
 
