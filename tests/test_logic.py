@@ -1,4 +1,3 @@
-
 import pytest
 
 from benches import logic, logic_cases
