@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed three times, by reading and arithmetic, from the sides of
 ordinary operation, limits and mode changes, and the budgets: before the first
-transistor cut, during it, and before the layout and the search logic. Each finding below names the case that fails, its severity, the fix, and the
-test or bench run that would fail if the fault came back. Where no test covers a
+transistor cut, during it, and before the layout and the search logic. The landed
+macro was then reviewed a fourth time. Each finding below names the case that fails,
+its severity, the fix, and the test or bench run that would fail if the fault came
+back. Where no test covers a
 finding yet, the table says so.
 
 First review
@@ -251,3 +253,94 @@ Third review
 Checked and found sound in the third review: the detector's hold node settles in about
 0.3 us against relaxation times of 0.36 to 0.55 ms, and 0.1 pF more between XIN and
 XOUT would cost about 1.4 ppm at the -50 ppm end. The drawn core adds 0.02 fF there.
+
+Fourth review
+-------------
+
+The landed macro was tried as a new user would, and its netlists, layout, benches,
+model, logic and sign-off configurations were read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FR1
+     - high
+     - On a fresh clone, ``make main`` stopped at "there is no file
+       build/extracted/xtal_core_merged.spice", because no bench target drew and
+       extracted the core first.
+     - Every drawn cell's GDS and merged extracted netlist are file targets of the
+       Makefile, built from layout/NAME.tcl. Every bench target, ``make signoff``,
+       ``make crossings`` and the trim targets depend on them.
+     - ``make main`` on a fresh clone with an empty HOME.
+   * - FR2
+     - high
+     - The detector's PTAT offset was an rhigh times a mirrored IDET, so it followed
+       the rhigh sheet. The trip reached 93.26 mV at ff_wcs and the release fell to
+       76.13 mV at ss_bcs.
+     - FR2_FIX
+     - trip at the crossings (``make crossings``), and the detector's mismatch rows at
+       tt, slow and fast on the extracted detector.
+   * - FR3
+     - medium
+     - The whole-circuit run of the code below the result started at the trip and
+       ended inside the hysteresis band, so a detector that never released passed
+       main_detector.
+     - That run starts at 0.94 of the release, and the row needs a definite low in
+       one run as well as a definite high in the other. The decay margin is then read
+       below the release, where the search needs that code to fail.
+     - osc at every corner (main_detector, main_decay); tests/test_osc.py.
+   * - FR4
+     - medium
+     - The clamp bench's drive reached 0.335 V of base amplitude, below the steady
+       full-bias swing that a 60 ohm crystal carries.
+     - The arm is kicked by a 3 V sine, past the steady full-bias current, and the
+       bench prints the arm's peak current over the last microsecond before the
+       disable against its value 3 us earlier. That ratio must not exceed 1, so the
+       arm is not still growing towards the steady swing when EN falls.
+     - clamp at every corner (clamp_drive, a row of the project's own; collector and
+       bank_plate).
+   * - FR5
+     - medium
+     - The wire loads between the drawn core and the schematic blocks were removed
+       with the core's layout, leaving only IDET's.
+     - ip/xtal_osc.spice estimates the routes from a floorplan of the four cells: XIN
+       to the detector and the squarer, XIN to XOUT, IOUT, ICLAMP, ENA, ENAB and IDET.
+     - every whole-oscillator bench.
+   * - FR6
+     - medium
+     - The trim range was off centre: code 32 sat +18.8 ppm above 24 MHz at tt.
+     - The bench crystal is ordered for 24 MHz at code 32's load from the extracted
+       core at tt, and the datasheet gives that load.
+     - tests/test_crystal.py ties the crystal to the trim table's code 32; ``make
+       trim`` with crystals 30 ppm either side at every corner.
+   * - FR7
+     - medium
+     - The rule that each trial waits four relaxation times was only logged. At fast,
+       code 4 relaxed in 0.611 ms against a 2.2 ms wait.
+     - The search bench fails when a visited code that settles within 10 mV of the
+       release relaxes more slowly than a quarter of the wait. The wait is 1,400
+       ticks (2.8 ms at 32 MHz) for a 60 ohm crystal.
+     - search at every corner; tests/test_sequence.py.
+   * - FR8
+     - low
+     - Zc1 drive steps settled 20 cycles against a bias time constant of about 45, so
+       steady amplitudes read 4 to 7 % low; power fell back silently on a zero
+       amplitude; the detector bench's main named an undefined variable; the reset
+       test's unknown en was hidden by an if; the duty bench did not check the
+       amplitude it applied; the level shifters' worst split ran nowhere.
+     - The steady amplitude of a code comes from its two bracketing drive steps
+       measured again with 120 settling cycles. A drive current asked outside a
+       table raises. The detector bench's main prints its own ramp. The reset test
+       holds en and amp_hi unknown only while reset is asserted, then drives known
+       levels, and checks bias and done apart. The duty bench prints the applied
+       amplitude over the one asked. The crossings include ss at -40 C with VDDA
+       3.6 V and VDDD 1.08 V.
+     - search, power and model at every corner; tests/test_zc1.py,
+       tests/test_detector.py; logic (reset_unknowns); duty (duty_drive, a row of
+       the project's own); ``make crossings``.
