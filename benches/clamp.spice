@@ -44,8 +44,8 @@ Bkick arm_kick xout V = {kick_v} * sin(150796447.372 * time) * ((time > 3u) && (
 .options method=trap
 .control
 save v(xout) v(xin) i(vsense) v(xosc.xcore.xbank1_plate0) v(xosc.xcore.xbank1_plate1) v(xosc.xcore.xbank1_plate2) v(xosc.xcore.xbank1_plate3) v(xosc.xcore.xbank1_plate4) v(xosc.xcore.xbank1_plate5) v(xosc.xcore.xbank2_plate0) v(xosc.xcore.xbank2_plate1) v(xosc.xcore.xbank2_plate2) v(xosc.xcore.xbank2_plate3) v(xosc.xcore.xbank2_plate4) v(xosc.xcore.xbank2_plate5)
-tran 0.5n 32u 0 0.5n
-meas tran collector_max_v max v(xout) from=0 to=32u
+tran 0.5n 29u 0 0.5n
+meas tran collector_max_v max v(xout) from=0 to=29u
 meas tran arm_peak_a max i(vsense) from=9u to=15u
 meas tran base_drive_v pp v(xin) from=14u to=15u
 * The arm must not grow before the disable, so it carries at least the steady

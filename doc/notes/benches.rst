@@ -92,6 +92,14 @@ The clamp bench re-enables 5 us after its disable in place of 10 us and ends at 
 The crystal then rings harder at the re-enable, and the run is a fifth shorter (5.1
 minutes at fast).
 
+The clamp bench now kicks its arm with a 3 V sine in place of 2 V, so the arm passes
+the steady full-bias current before the disable (0.39, 0.43 and 0.34 V of base
+amplitude at tt, slow and fast, with the arm still shrinking). It then ends at
+29 us. In a run at slow that saved the waveforms, the collector peaked at 1.197 V at
+4.0 us (the release of the enable hold) and at 1.154 V at 26.6 us after the
+re-enable, and stayed below 1.02 V from 28 to 32 us, so the last 3 us showed nothing
+that the row reads. The run is about a tenth shorter.
+
 Settling of the Zc1 drive steps
 -------------------------------
 
