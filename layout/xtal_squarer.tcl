@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/draw.tcl
 
-# Rows: NMOS diffusions stand on y_nb, PMOS diffusions hang from y_pt
+# Set the rows and tracks (NMOS diffusions stand on y_nb, PMOS ones hang from y_pt)
 set y_nb 0.0
 set y_pt 9.0
 set y_vss -1.9
@@ -17,7 +17,7 @@ set y_clkout 2.6
 set y_enable 4.5
 set y_enable_m3 5.2
 
-# Wires with square ends, so that joins and corners are filled
+# Draw wires with square ends, so that joins and corners are filled
 proc hline {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
@@ -30,8 +30,8 @@ proc vline {layer x y1 y2 width} {
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Place an NMOS with its gate contact on top and an PMOS with its gate contact below,
-# so that source and drain leave the row outward and the gates meet in the channel.
+# Place an NMOS with its gate contact on top and a PMOS with its gate contact below,
+# so that sources and drains leave the rows outward and the gates meet between them.
 proc nfet {name w l x} {
     global y_nb
     set def [generate $name sg13_lv_nmos w $w l $l nf 1 topc 1 botc 0 \
@@ -96,7 +96,7 @@ proc gate_via {x y} {
     return [expr {$x - 0.6}]
 }
 
-# N-well tie strip with contacts and Metal1
+# Draw an n-well tie strip with contacts and Metal1
 proc ntie {x1 y1 x2 y2} {
     rect nsd [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
@@ -105,16 +105,16 @@ proc ntie {x1 y1 x2 y2} {
 
 load xtal_squarer
 
-# Column positions, input stage nearest the coupling capacitor
+# Space the columns, the input stage nearest the coupling capacitor
 set pitch 3.0
-set x_in 11.0
+set x_next 11.0
 foreach name {A1 R1 A2 B1 G1 G2 O1 EN1 HDR} {
-    set col($name) $x_in
-    set x_in [expr {$x_in + $pitch}]
+    set col($name) $x_next
+    set x_next [expr {$x_next + $pitch}]
 }
 set x_east [expr {$col(HDR) + 2.5}]
 
-# Input inverter and its replica beside it, then the gain stage
+# Draw the input inverter, its replica beside it and the gain stage
 foreach {name n p} {A1 XA1N XA1P R1 XR1N XR1P A2 XA2N XA2P} {
     nfet $n 0.5 0.5 $col($name)
     pfet $p 1.2 0.5 $col($name)
@@ -124,7 +124,7 @@ foreach {name n p} {A1 XA1N XA1P R1 XR1N XR1P A2 XA2N XA2P} {
     via via1 [contact_x $col($name) 0.5 -1] $y_vamp 0.3
 }
 
-# Output buffer and NAND gate with EN
+# Draw the output buffer and the NAND with EN
 foreach {name n wn p wp} {
     B1 XB1N 0.5 XB1P 1
     G1 XG1N 1 XG1P 1
@@ -135,21 +135,20 @@ foreach {name n wn p wp} {
     nfet $n $wn 0.13 $col($name)
     pfet $p $wp 0.13 $col($name)
     gate_link $col($name) [ngate_y $wn] [pgate_y $wp]
-    set width($name) [list $wn $wp]
     pup $col($name) 0.13 -1 $y_vddd
 }
 foreach name {B1 G2 O1 EN1} {
     ndown $col($name) 0.13 -1 $y_vss
 }
 
-# Supply header, PMOS only
+# Draw the supply header
 pfet XHDR 4 0.13 $col(HDR)
 pup $col(HDR) 0.13 -1 $y_vddd
 pup $col(HDR) 0.13 1 $y_vamp
 via via1 [contact_x $col(HDR) 0.13 1] $y_vamp 0.3
 hline metal2 [contact_x $col(A1) 0.5 -1] [contact_x $col(HDR) 0.13 1] $y_vamp 0.3
 
-# Signal chain: each drain line feeds the next column's gate
+# Feed each drain line to the next column's gate
 set out1 [drain_line $col(A1) 0.5 0.5 1.2]
 set out2 [drain_line $col(A2) 0.5 0.5 1.2]
 set out3 [drain_line $col(B1) 0.13 0.5 1]
@@ -163,7 +162,7 @@ hline metal2 $outn [gate_via $col(O1) $y_outn] $y_outn 0.3
 gate_link $col(HDR) $y_signal [pgate_y 4]
 hline metal2 $enb [gate_via $col(HDR) $y_signal] $y_signal 0.3
 
-# Replica: both drains join the gate line through short jogs, which leave the
+# Join the replica's drains to its gate line through short jogs, which leave the
 # channel between them free for OUT1 on Metal2.
 set xr [contact_x $col(R1) 0.5 1]
 set y_jog_low 2.6
@@ -175,7 +174,7 @@ rect via1 [expr {$xr - 0.15}] [expr {$y_pt - 1.13}] [expr {$xr + 0.15}] [expr {$
 vline metal2 $xr $y_jog_high [expr {$y_pt - 0.98}] 0.3
 hline metal2 [gate_via $col(R1) $y_jog_high] $xr $y_jog_high 0.3
 
-# NAND: the series node under the row, the second PMOS drain down to OUTN
+# Join the NAND's series node under the row and its second PMOS drain to OUTN
 set x_g1 [contact_x $col(G1) 0.13 -1]
 set x_g2 [contact_x $col(G2) 0.13 1]
 ndown $col(G1) 0.13 -1 $y_midn
@@ -187,7 +186,7 @@ set bottom [expr {$y_pt - 1 + 0.07}]
 rect via1 [expr {$x_g2 - 0.15}] $bottom [expr {$x_g2 + 0.15}] [expr {$bottom + 0.36}]
 vline metal2 $x_g2 $y_outn [expr {$bottom + 0.21}] 0.3
 
-# EN on Metal3 to both of its gates and out to the east edge
+# Run EN on Metal3 to both of its gates and the east edge
 foreach name {G2 EN1} {
     set xv [gate_via $col($name) $y_enable]
     vline metal2 $xv $y_enable $y_enable_m3 0.3
@@ -195,31 +194,31 @@ foreach name {G2 EN1} {
 }
 hline metal3 [expr {$col(G2) - 0.6}] $x_east $y_enable_m3 0.3
 
-# CLKOUT on Metal3 to the east edge
+# Run CLKOUT on Metal3 to the east edge
 via via2 $clkout $y_clkout 0.3
 hline metal3 $clkout $x_east $y_clkout 0.3
 
-# Supply rails: substrate ties under the NMOS row, well ties over the PMOS row
+# Tie VSS under the NMOS row and VDDD over the PMOS row
 set x_west [expr {$col(A1) - 1.2}]
 tie $x_west [expr {$y_vss - 0.15}] [expr {$x_east - 0.3}] [expr {$y_vss + 0.15}]
 ntie $x_west [expr {$y_vddd - 0.15}] [expr {$col(HDR) + 0.4}] [expr {$y_vddd + 0.15}]
 rect nwell [expr {$x_west - 0.5}] [expr {$y_pt - 4.4}] [expr {$col(HDR) + 1.0}] [expr {$y_vddd + 0.6}]
 
-# Coupling capacitor west of the input stage, XIN on its top plate
+# Place the coupling capacitor west of the input stage, XIN on its top plate
 set x_cap 4.5
 set y_cap 5.0
 mim XCC 7.3 $x_cap $y_cap
 rect metal6 [expr {$x_cap - 3.65}] [expr {$y_cap - 3.65}] [expr {$x_cap + 3.65}] [expr {$y_cap + 3.65}]
-hwire metal6 -2.0 $x_cap $y_cap 2.0
+hwire metal6 0.25 $x_cap $y_cap 2.0
 
-# Bottom plate down to IN on Metal2 and on to the input gate
+# Step the bottom plate down to IN on Metal2 and on to the input gate
 set x_stair 9.3
 set y_stair [expr {$y_signal + 2.2}]
 rect metal5 [expr {$x_cap + 4.0}] [expr {$y_stair - 0.5}] [expr {$x_stair + 0.4}] [expr {$y_stair + 0.5}]
 stair $x_stair $y_stair 5 2
 hline metal2 $x_stair [gate_via $col(A1) $y_signal] $y_signal 0.3
 
-# Bias resistor: twenty rhigh segments in series under the rows, IN at the west end
+# Chain twenty rhigh segments under the rows, IN at the west end
 set segments 20
 set length 31
 set x_res 1.0
@@ -240,26 +239,27 @@ vline metal2 $x_stair $y_in_low $y_signal 0.3
 hline metal2 $x_res $x_stair $y_in_low 0.3
 vline metal2 $x_res $y_top $y_in_low 0.3
 
-# VREP back from the east end of the resistor under the NMOS row
+# Return VREP from the resistor's east end under the NMOS row
 set x_res_end [expr {$x_res + 2.0 * ($segments - 1)}]
 hline metal2 $xr $x_res_end $y_vrep 0.3
 vline metal2 $x_res_end $y_top $y_vrep 0.3
 
-# Substrate ring, joined to the VSS rail at both ends
+# Draw the substrate ring, joined to the VSS rail at both ends
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-set bx1 [expr {$bx1 - 3.0}]
-set by1 [expr {$by1 - 3.0}]
-set bx2 [expr {$bx2 + 3.0}]
-set by2 [expr {$by2 + 3.0}]
+set margin 2.0
+set bx1 [expr {$bx1 - $margin}]
+set by1 [expr {$by1 - $margin}]
+set bx2 [expr {$bx2 + $margin}]
+set by2 [expr {$by2 + $margin}]
 tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
 tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
 tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
 tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
 hwire metal1 [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $y_vss 0.5
 
-# Ports
-pin XIN metal6 -1.0 $y_cap
+# Label the ports
+pin XIN metal6 0.5 $y_cap
 pin EN metal3 $x_east $y_enable_m3
 pin CLKOUT metal3 $x_east $y_clkout
 pin VDDD metal1 $x_west $y_vddd

@@ -99,7 +99,7 @@ Matching or placement                  How it is drawn
 =====================================  =========================================
 Replica XR1 beside input inverter XA1  adjacent columns, same sizes and orientation
 XCC close to the input                 bottom plate steps down a via stair beside XA1, 1.1 um of Metal2 from its gate tap
-XIN short and lightly loaded           TopMetal1 over XCC's top plate and a tab 2.9 um past it to the west edge
+XIN short and lightly loaded           TopMetal1 over XCC's top plate, out to the plate's west edge
 =====================================  =========================================
 
 XRB's west end joins IN beside XCC. Its east end is about 25 um from the replica,
@@ -119,7 +119,7 @@ cell's own coordinates, in which y = 0 is the foot of the NMOS row.
 ========  =========  ==============  ==========================================
 Port      Layer      Label (um)      Place
 ========  =========  ==============  ==========================================
-XIN       TopMetal1  (-1.0, 5.0)     west edge, on the tab from XCC's top plate
+XIN       TopMetal1  (0.5, 5.0)      west edge of XCC's top plate
 EN        Metal3     (37.5, 5.2)     east edge
 CLKOUT    Metal3     (37.5, 2.6)     east edge
 VDDD      Metal1     (9.8, 10.4)     west end of the well-tie rail over the PMOS row
@@ -137,9 +137,9 @@ these nets.
 ========  ===========  ===========  ================================================
 Net       To VSS       All          Largest other part
 ========  ===========  ===========  ================================================
-XIN       1.20 fF      2.03 fF      0.75 fF to IN, fringe of XCC's top plate
-IN        3.59 fF      5.61 fF      0.48 fF to VDDD, 0.31 fF to OUT1
-VREP      2.83 fF      5.33 fF      0.58 fF to MIDN, 0.47 fF to OUT1
+XIN       1.00 fF      1.79 fF      0.70 fF to IN, fringe of XCC's top plate
+IN        3.64 fF      5.61 fF      0.48 fF to VDDD, 0.31 fF to OUT1
+VREP      2.85 fF      5.35 fF      0.58 fF to MIDN, 0.47 fF to OUT1
 OUT1      0.90 fF      2.75 fF      0.61 fF to VDDD
 CLKOUT    0.82 fF      2.19 fF      0.74 fF to VDDD
 ========  ===========  ===========  ================================================
@@ -148,7 +148,7 @@ Magic also extracts each rhigh segment's body as a node of its own, with about
 3.5 fF to VSS and 0.03 fF to each end. The kit's rhigh model carries the body's
 capacitance itself, so these nodes add almost nothing.
 
-The bounding box is 2,518 um2 (xtal_squarer.area_um2, a stretch row).
+The bounding box is 2,206 um2 (xtal_squarer.area_um2, a stretch row).
 
 Building and checking
 ---------------------
@@ -164,7 +164,7 @@ marker layers. The extraction target runs ``signoff extract layout/extract.toml
 xtal_squarer`` and the finger merge. ``make rules`` checks the latch-up tie distance
 and the wide-metal spacing on every drawn cell. The full sign-off run ends in
 SIGNOFF PASS: zero DRC errors, an LVS match (24 devices, 14 nets) and the duty row
-met at every corner. It took 30 s and 1.7 CPU-minutes.
+met at every corner. It took 25 s and 1.5 CPU-minutes.
 
 Whole oscillator with the drawn squarer
 ---------------------------------------
@@ -180,7 +180,7 @@ the CI run in the Results section of the lizard-xtal overview.
 Figure (bench)                     Extracted       Schematic       Limit
 =================================  ==============  ==============  ===============
 duty_pct at 70 mV (duty)           49.84 %         49.54 %         45 to 55 %
-duty_pct at 150 mV (duty)          50.05 %         49.86 %         45 to 55 %
+duty_pct at 150 mV (duty)          50.08 %         49.86 %         45 to 55 %
 settle_us (wakeup)                 16.24 us        16.24 us        at most 100 us
 IN settled after EN (wakeup)       3.34 us         3.32 us         none
 total_mw (power)                   0.1810 mW       0.1812 mW       at most 0.6 mW
@@ -191,7 +191,7 @@ decay_margin_ohm (osc)             5.30 ohm        5.19 ohm        at least 0 oh
 
 The detector's hold node sets settle_us at tt, and the squarer's input settles
 within 3.4 us of EN either way. ``signoff sim signoff/xtal.toml duty --corner tt,slow,fast -j 2`` gives
-49.55 to 50.05 % over the three corners on the drawn squarer.
+49.55 to 50.08 % over the three corners on the drawn squarer.
 
 Layout failures
 ---------------
