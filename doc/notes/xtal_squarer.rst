@@ -172,7 +172,8 @@ Whole oscillator with the drawn squarer
 With the squarer's [[cell]] entry in signoff/xtal.toml, every whole-oscillator bench
 simulates the extracted squarer beside the extracted core. The figures below are at
 tt from ``signoff sim signoff/xtal.toml BENCH --corner tt``. The schematic column is
-the same bench with the squarer as its schematic and the core still extracted.
+the same bench run from a copy of that configuration without the squarer's entry,
+so the squarer is its schematic and the core is still extracted.
 Every row that these benches carry is met.
 
 =================================  ==============  ==============  ===============
