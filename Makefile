@@ -67,9 +67,11 @@ rules: $(GDS)
 		$(PYTHON) layout/check_rules.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
-# Draw the core's picture for the documents
-plot: build/gds/xtal_core.gds
-	$(PYTHON) layout/plot.py build/gds/xtal_core.gds doc/xtal_core.png
+# Draw each cell's picture for the documents
+plot: $(GDS)
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 pending:
 	@echo "signoff/pending:"

@@ -1,4 +1,4 @@
-"""Core layout picture."""
+"""Layout picture of a drawn cell."""
 import os
 import sys
 
