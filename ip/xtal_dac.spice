@@ -102,10 +102,6 @@ Xswitch4 tail4 select4 drain4 VDDA sg13_hv_pmos w=16u l=0.45u ng=16
 Xcascode4 IOUT IBIAS tail4 VDDA sg13_hv_pmos w=32u l=0.5u ng=32
 Xpulldown4 tail4 select4 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=16
 
-* IOUT bus
-* estimated wire across the 31 units
-Xbus IOUT VSS cparasitic c=20f
-
 * Clamp source
 * 12 fingers for 0.48 x IBIAS
 Xclamp clamp_drain gate VDDA VDDA sg13_hv_pmos w=12u l=2u ng=12
