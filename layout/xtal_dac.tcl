@@ -25,8 +25,8 @@ set cascode_pattern {
 }
 set switch_pattern 4324R4D3414342C434RD43402434143R4D4234
 
-# Buses: one vertical Metal3 line a net, west of the rows
-set nets {IBIAS EN B0 B1 B2 B3 B4 IOUT ICLAMP IDET ENA ENAB VDDA VDDD VSS
+# Buses: one vertical Metal3 line a net, west of the rows, outputs between quiet inputs
+set nets {IBIAS IOUT EN ICLAMP B0 IDET B1 ENA B2 B3 ENAB B4 VDDA VDDD VSS
     gate ref_drain ref_tail clamp_drain clamp_tail det_drain det_tail
     enable enable_latch_n enable_in_n enable_n enable_buf}
 foreach bit {0 1 2 3 4} {
@@ -88,8 +88,9 @@ proc pitch {item} {
 # below the row and gates rise to tracks above it, one track a net.
 set cursor 0.0
 set count 0
+set quiet {IOUT ICLAMP IDET ENA ENAB}
 proc row {x0 items} {
-    global cursor count
+    global cursor count quiet
     set wmax 0
     set low {}
     set high {}
@@ -103,11 +104,26 @@ proc row {x0 items} {
     }
     set reach_low [expr {$wmax / 2.0 + 0.9}]
     set reach_high [expr {$wmax / 2.0 + 1.8}]
-    set y [expr {$cursor + 0.45 + 0.6 * ([llength $low] - 1) + $reach_low}]
+
+    # Outputs take the tracks nearest the devices, with an empty slot beside
+    # them, to keep their wiring capacitance low.
+    set outputs {}
+    set others {}
+    foreach net $low {
+        if {$net in $quiet} {lappend outputs $net} else {lappend others $net}
+    }
+    set slots {}
+    foreach net $outputs {
+        lappend slots $net {}
+    }
+    set slots [concat $slots $others]
+    set y [expr {$cursor + 0.45 + 0.6 * ([llength $slots] - 1) + $reach_low}]
     array set ytrack {}
     set k 0
-    foreach net $low {
-        set ytrack($net,low) [expr {$y - $reach_low - 0.6 * $k}]
+    foreach net $slots {
+        if {$net ne {}} {
+            set ytrack($net,low) [expr {$y - $reach_low - 0.6 * $k}]
+        }
         incr k
     }
     set k 0
