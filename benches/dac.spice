@@ -1,7 +1,9 @@
 * dac: IOUT over codes 0 to 31 with EN high, monotonicity and full scale
 .include ../ip/xtal_dac.spice
 
-.param slot=200n
+* Each code is held 1 us, because the extracted mirror gate is still settling
+* 200 ns after a code step (0.12 LSB short at code 28, tt).
+.param slot=1u
 
 * supplies and reference
 Vdda vdda 0 {vdd}
@@ -43,15 +45,15 @@ Xenab 0 enab 0 0 sg13_hv_nmos w=20u l=4u ng=20
 .options method=gear
 .control
 save i(viout)
-tran 1n 6.4u 0 5n
+tran 1n 32u 0 5n
 
 * IOUT at the end of each code's slot
-meas tran iout_code0 find i(viout) at=180n
+meas tran iout_code0 find i(viout) at=900n
 let previous = iout_code0
 let smallest = 1
 let code = 1
 while code < 32
-  let sample = (code + 0.9) * 200n
+  let sample = (code + 0.9) * 1u
   meas tran iout_now find i(viout) at=$&sample
   let step = iout_now - previous
   if step < smallest

@@ -88,7 +88,7 @@ proc pitch {item} {
 # below the row and gates rise to tracks above it, one track a net.
 set cursor 0.0
 set count 0
-set quiet {IOUT ICLAMP IDET ENA ENAB}
+set quiet {IOUT ICLAMP IDET ENA ENAB gate}
 proc row {x0 items} {
     global cursor count quiet
     set wmax 0
