@@ -395,9 +395,9 @@ cut 2 $xb [expr {$by1 + 1.3}]
 vwire metal2 $xb [expr {$by1 + 0.35}] [expr {$by1 + 1.45}] 0.26
 cut 1 $xb [expr {$by1 + 0.5}]
 
-# Ports
+# Ports, at the south end of each bus
 foreach net {IBIAS EN B0 B1 B2 B3 B4 IOUT ICLAMP IDET ENA ENAB VDDA VDDD VSS} {
-    pin $net metal3 $bus($net) [lindex [lsort -real $reach($net)] 0]
+    pin $net metal3 $bus($net) [expr {[lindex [lsort -real $reach($net)] 0] - 0.35}]
 }
 
 # Write the GDS

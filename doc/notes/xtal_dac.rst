@@ -74,7 +74,9 @@ IOUT capacitance at 24 MHz      47 fF     43 fF     42 fF
 =============================== ========= ========= =========
 
 The IOUT capacitance is taken at code 31 and falls by about 5 fF at code 0. It
-contains a 20 fF estimate for the IOUT bus wire. At 24 MHz IOUT also shows a
+was taken with a 20 fF estimate for the IOUT bus wire in the schematic. The
+schematic no longer carries that estimate, because LVS refuses ideal elements, and
+the drawn bus's own capacitance comes with the extracted netlist (see Layout). At 24 MHz IOUT also shows a
 shunt conductance of 1.7 to 2.8 uS at code 31, because the cascode source node
 bypasses the mirror output resistance at that frequency.
 
@@ -107,3 +109,120 @@ With the pull-down in place, the code sweep stopped with 'timestep too small'
 at a cascode source node when a maximum step of 20 ns was used. The node swings
 from VSS to near VDDA in well under a nanosecond when a bit turns on. A maximum
 step of 5 ns (or method=trap) runs cleanly at all three corners.
+
+Layout
+------
+
+layout/xtal_dac.tcl draws the cell. Every MOS is a single-finger device from
+``magic::gencell``, placed in rows and repeated as often as the schematic's finger
+count asks, so a device of ng fingers becomes ng placements on the same four nets.
+The drop resistor is an rhigh of 1 um by 35 um with ``bar 0``. The schematic is the
+reference for LVS, and its devices are unchanged. Only the 20 fF IOUT bus estimate
+was taken out of it.
+
+Floorplan
+~~~~~~~~~
+
+The rows are stacked from south to north and centred on one axis (x = 75 um). Each
+row's sources and drains drop to Metal4 tracks below it and its gates rise to
+Metal4 tracks above it, one track a net. Every track runs west to a vertical Metal3
+bus of its net, and the buses lie side by side west of the rows. IOUT, ICLAMP,
+IDET, ENA, ENAB and the mirror gate take the tracks nearest the devices with an
+empty track beside them, and their buses sit between buses of static inputs.
+
+==================  ===============================================================
+y (um)              Contents
+==================  ===============================================================
+0 to 23             31 unit pull-downs, clamp and detector pull-downs, enable inverter and ENA/ENAB NMOS
+23 to 55            shifter pull-downs and select NAND NMOS
+55 to 62            drop resistor, lying east to west
+62 to 98            thin-oxide input inverters, the PMOS in their own VDDD well
+98 to 130           VDDA well: shifter latches, NAND PMOS, enable inverter and driver PMOS
+130 to 254          mirror array, 13 rows of 31 (l = 2 um)
+254 to 333          switch row of 40, then cascode array, 5 rows of 33 (l = 0.5 um)
+west edge           61 Metal3 buses, one a net
+outside             substrate-tie ring, joined to the VSS bus
+==================  ===============================================================
+
+Hv substrate ties run above and below every NMOS row. N-well ties run across the
+VDDA well below and above the logic row, after mirror rows 2, 5, 8 and 11, and
+around the switch row and the middle cascode row, so every P+ area is within 20 um
+of a well tie (LU.a) and every N+ area is within 20 um of a substrate tie (LU.b).
+
+Matching
+~~~~~~~~
+
+The mirror fingers of the reference, the five bits, the clamp and the detector
+share one common-centroid array, and the cascode fingers share a second one
+directly north of it. Every group's centroid falls exactly on its array's centre
+slot. Even groups are spread as point-symmetric pairs, dealt out so that each
+group is spread evenly over the array. The two odd groups of the mirror array use
+the centre slot (reference) and a three-slot set whose offsets sum to zero
+(detector).
+
+==================  ================  ================  ===========================
+Group               Mirror fingers    Cascode fingers   Switch fingers (own row)
+==================  ================  ================  ===========================
+Reference           25                6                 3
+Bit 0 to bit 4      8 to 128          2 to 32           1 to 16
+Clamp               12                3                 1
+Detector            25                6                 3
+Inner dummies       9                 16                none
+Active area         11 rows of 29     3 rows of 31      38 in one row
+==================  ================  ================  ===========================
+
+A ring of dummies surrounds both arrays: a full row south and north of each and one
+device at both ends of every row, the switch row included. A dummy has its gate,
+source and drain on VDDA, so LVS drops it as shorted, and merge_parallel.py folds
+all dummies of one length into a single device. The level shifters, the select
+gates and the enable drivers lie outside the arrays.
+
+Ports
+~~~~~
+
+Every port is labelled on Metal3 at the south end of its bus, on the west edge.
+
+========  =======  =====================
+Port      Layer    Place (x, y in um)
+========  =======  =====================
+IBIAS     Metal3   bus at x = -1.0, y = 58.4
+IOUT      Metal3   bus at x = -1.6, y = 289.5
+EN        Metal3   bus at x = -2.2, y = 41.1
+ICLAMP    Metal3   bus at x = -2.8, y = 285.9
+B0        Metal3   bus at x = -3.4, y = 42.3
+IDET      Metal3   bus at x = -4.0, y = 287.1
+B1        Metal3   bus at x = -4.6, y = 43.5
+ENA       Metal3   bus at x = -5.2, y = 12.0
+B2        Metal3   bus at x = -5.8, y = 44.7
+B3        Metal3   bus at x = -6.4, y = 45.9
+ENAB      Metal3   bus at x = -7.0, y = 10.8
+B4        Metal3   bus at x = -7.6, y = 47.1
+VDDA      Metal3   bus at x = -8.2, y = 98.1
+VDDD      Metal3   bus at x = -8.8, y = 79.5
+VSS       Metal3   bus at x = -9.4, y = 2.3
+========  =======  =====================
+
+Extracted wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are the sums of Magic's wiring capacitance (Cw elements) on each
+net in build/extracted/xtal_dac.spice, written by ``make layout``. The device
+capacitances are in the transistor models and are not included.
+
+==========  ===========  ============================================
+Net         Extracted    Largest parts
+==========  ===========  ============================================
+IOUT        76.4 fF      17.9 fF to VDDA, 13.1 fF to tail4
+ICLAMP      35.9 fF      13.0 fF to VDDA, 8.4 fF to IDET
+IDET        38.6 fF      12.4 fF to VDDA, 8.4 fF to ICLAMP
+ENA         46.7 fF      15.0 fF to ENAB
+ENAB        55.7 fF      15.0 fF to ENA, 12.5 fF to VSS
+IBIAS       148.8 fF     105.5 fF to VDDA
+gate        788.0 fF     610.3 fF to VDDA
+==========  ===========  ============================================
+
+IOUT carried the 20 fF estimate before it was drawn. About 2 fF of gate wiring to
+VDDA comes with every mirror finger, which slows the mirror gate after a code
+step. 200 ns after a step from code 27 to code 28 at tt, IOUT is still 0.12 LSB
+short in the extracted cell and settled in the schematic. After 1 us both agree to
+within 0.001 LSB, so the code-sweep testbench holds each code for 1 us.
