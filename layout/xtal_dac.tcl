@@ -25,7 +25,8 @@ set cascode_pattern {
 }
 set switch_pattern 4324R4D3414342C434RD43402434143R4D4234
 
-# Buses: one vertical Metal3 line a net, west of the rows, outputs between quiet inputs
+# Buses: one vertical Metal3 line a net, west of the rows, with the outputs
+# between static inputs
 set nets {IBIAS IOUT EN ICLAMP B0 IDET B1 ENA B2 B3 ENAB B4 VDDA VDDD VSS
     gate ref_drain ref_tail clamp_drain clamp_tail det_drain det_tail
     enable enable_latch_n enable_in_n enable_n enable_buf}
@@ -88,9 +89,9 @@ proc pitch {item} {
 # below the row and gates rise to tracks above it, one track a net.
 set cursor 0.0
 set count 0
-set quiet {IOUT ICLAMP IDET ENA ENAB gate}
+set spaced {IOUT ICLAMP IDET ENA ENAB gate}
 proc row {x0 items} {
-    global cursor count quiet
+    global cursor count spaced
     set wmax 0
     set low {}
     set high {}
@@ -105,12 +106,12 @@ proc row {x0 items} {
     set reach_low [expr {$wmax / 2.0 + 0.9}]
     set reach_high [expr {$wmax / 2.0 + 1.8}]
 
-    # Outputs take the tracks nearest the devices, with an empty slot beside
-    # them, to keep their wiring capacitance low.
+    # Outputs and the mirror gate take the tracks nearest the devices, each
+    # with an empty slot beside it, to keep their wiring capacitance low.
     set outputs {}
     set others {}
     foreach net $low {
-        if {$net in $quiet} {lappend outputs $net} else {lappend others $net}
+        if {$net in $spaced} {lappend outputs $net} else {lappend others $net}
     }
     set slots {}
     foreach net $outputs {
@@ -289,9 +290,11 @@ band hvp VSS
 # Reference drop resistor, lying east to west
 set cursor [expr {$cursor + 1.0}]
 set yr [expr {$cursor + 1.0}]
+set xr 40.0
 set def [generate XRDROP rhigh w 1 l 35 bar 0 guard 0]
-place XRDROP $def 40.0 $yr 90
-foreach net {gate IBIAS} x {22.26 57.74} dy {1.6 2.2} {
+place XRDROP $def $xr $yr 90
+foreach net {gate IBIAS} side {-1 1} dy {1.6 2.2} {
+    set x [expr {$xr + $side * 17.74}]
     cut 2 $x $yr
     vwire metal3 $x [expr {$yr - 0.15}] [expr {$yr + $dy + 0.15}] 0.26
     cut 3 $x [expr {$yr + $dy}]

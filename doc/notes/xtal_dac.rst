@@ -140,11 +140,11 @@ y (um)              Contents
 98 to 130           VDDA well: shifter latches, NAND PMOS, enable inverter and driver PMOS
 130 to 254          mirror array, 13 rows of 31 (l = 2 um)
 254 to 333          switch row of 40, then cascode array, 5 rows of 33 (l = 0.5 um)
-west edge           61 Metal3 buses, one a net
+west edge           62 Metal3 buses, one a net
 outside             substrate-tie ring, joined to the VSS bus
 ==================  ===============================================================
 
-Hv substrate ties run above and below every NMOS row. N-well ties run across the
+Substrate ties run between the NMOS rows. N-well ties run across the
 VDDA well below and above the logic row, after mirror rows 2, 5, 8 and 11, and
 around the switch row and the middle cascode row, so every P+ area is within 20 um
 of a well tie (LU.a) and every N+ area is within 20 um of a substrate tie (LU.b).
@@ -155,10 +155,11 @@ Matching
 The mirror fingers of the reference, the five bits, the clamp and the detector
 share one common-centroid array, and the cascode fingers share a second one
 directly north of it. Every group's centroid falls exactly on its array's centre
-slot. Even groups are spread as point-symmetric pairs, dealt out so that each
-group is spread evenly over the array. The two odd groups of the mirror array use
-the centre slot (reference) and a three-slot set whose offsets sum to zero
-(detector).
+slot. Fingers are placed as pairs that are point-symmetric about the centre,
+dealt out so that each group is spread evenly over its array. The odd groups take
+the centre slot (the reference in the mirror array, the clamp in the cascode
+array) or a three-slot set whose offsets sum to zero (the detector's mirror
+fingers, with the mirror image of that set left to inner dummies).
 
 ==================  ================  ================  ===========================
 Group               Mirror fingers    Cascode fingers   Switch fingers (own row)
@@ -173,7 +174,7 @@ Active area         11 rows of 29     3 rows of 31      38 in one row
 
 A ring of dummies surrounds both arrays: a full row south and north of each and one
 device at both ends of every row, the switch row included. A dummy has its gate,
-source and drain on VDDA, so LVS drops it as shorted, and merge_parallel.py folds
+source and drain on VDDA, so LVS drops it as shorted, and the finger merge folds
 all dummies of one length into a single device. The level shifters, the select
 gates and the enable drivers lie outside the arrays.
 
@@ -226,3 +227,150 @@ VDDA comes with every mirror finger, which slows the mirror gate after a code
 step. 200 ns after a step from code 27 to code 28 at tt, IOUT is still 0.12 LSB
 short in the extracted cell and settled in the schematic. After 1 us both agree to
 within 0.001 LSB, so the code-sweep testbench holds each code for 1 us.
+
+Code sweep of the extracted DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/dac.spice holds EN high and counts B from 0 to 31, one code a microsecond,
+with edges of 2 ns through 1 kohm. IOUT is held at 0.87 V, the collector's DC
+level at full bias (tt). ICLAMP feeds the core's diode NMOS (2 um by 0.45 um) over
+1.1 V that stands for the rest of the clamp stack, and IDET feeds a diode of the
+detector's input size. The deck prints the smallest step over the mean step
+(``step_min_lsb``) and IOUT at code 31. The row dac_monotonic of
+signoff/xtal_dac.toml asks for a smallest step of at least 0.5 LSB at every corner.
+
+==============================  ==========  ==========  ==========
+Figure                          slow        tt          fast
+==============================  ==========  ==========  ==========
+Smallest step, extracted        1.000 LSB   1.000 LSB   1.000 LSB
+Smallest step, schematic        1.000 LSB   1.000 LSB   1.000 LSB
+IOUT at code 31, extracted      78.52 uA    101.11 uA   127.51 uA
+IOUT at code 31, schematic      78.52 uA    101.11 uA   127.51 uA
+==============================  ==========  ==========  ==========
+
+The extracted rows come from ``signoff run signoff/xtal_dac.toml`` and the
+schematic rows from ``signoff sim signoff/xtal_dac.toml dac --corner
+tt,slow,fast --schematic``. No mismatch was simulated.
+
+Whole oscillator on the extracted DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout and extracted keys of xtal_dac in signoff/xtal.toml, every
+whole-oscillator bench simulates the extracted DAC next to the extracted core.
+The figures below come from ``signoff sim signoff/xtal.toml BENCH --corner tt``,
+first with the DAC's schematic and then with the extracted DAC. The zc and clamp
+runs on the schematic still had its 20 fF IOUT estimate, and the other three ran
+after it was taken out. Only tt was run.
+
+===========================  ================  ================  ==============
+Figure (tt)                  Schematic DAC     Extracted DAC     Limit
+===========================  ================  ================  ==============
+zc.rneg_code0_ohm            437.50 ohm        438.48 ohm        at least 300
+zc.rneg_code63_ohm           429.83 ohm        428.52 ohm        at least 300
+clamp.collector_max_v        1.190 V           1.220 V           at most 1.5
+clamp.plate_max_v            0.698 V           0.692 V           at most 1.32
+startup.time_ms              0.535 ms          0.538 ms          at most 2
+wakeup.settle_us             16.24 us          16.31 us          at most 100
+wakeup.amphi_max_v           5.0 uV            5.7 uV            at most 0.5
+power.total_mw               0.1812 mW         0.1813 mW         at most 0.6
+===========================  ================  ================  ==============
+
+The collector peak rises by 30 mV and moves to the first enable (3.3 us), because
+the drawn mirror drains and switch tails hold more charge while the switches are
+open, and that charge reaches IOUT when EN rises. The clamp deck run by hand with
+the DAC's wiring capacitors left out gives 1.192 V again. The slow corner, where
+the locked row's worst case lies, was not run.
+
+The wall times of these runs are below. The machine was shared with other jobs, so
+they vary by tens of percent from run to run. The same decks were also run by hand
+with only the DAC's netlist exchanged. ngspice then took 24.5 s of CPU time for the
+wakeup deck with the schematic DAC and 26.3 s with the extracted one, and 256 s
+and 324 s for the clamp deck. Without the DAC's wiring capacitors the clamp deck
+took 309 s, so most of the extra time comes with the extracted devices rather
+than with their wiring. Repeated runs of one deck differ by about 6 %.
+
+==========  ================  ================
+Bench       Schematic DAC     Extracted DAC
+==========  ================  ================
+zc          10.1 s            13.8 s
+clamp       294 s             345 s
+startup     84 s              104 s
+wakeup      26 s              37 s
+power       287 s             332 s
+==========  ================  ================
+
+Building and checking
+~~~~~~~~~~~~~~~~~~~~~
+
+``make build/gds/xtal_dac.gds`` draws the cell with Magic and
+``make build/extracted/xtal_dac_merged.spice`` extracts it and merges its
+fingers (607 fingers merged into 99 devices). ``make rules`` must report no
+violation for xtal_dac. ``signoff run signoff/xtal_dac.toml`` runs DRC in the
+kit's KLayout deck, LVS with Magic and netgen, and the code sweep at three corners
+on the extracted netlist, and it ends in SIGNOFF PASS (no DRC error, LVS match,
+dac_monotonic met). The cell's bounding box is 64,112 um2 (190 um by 337 um).
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+Each failure below was reported by ``signoff run signoff/xtal_dac.toml --only
+drc,lvs`` on a build of the script, or found in the extracted netlist, and was
+mended as described.
+
+Ideal bus estimate
+   LVS stopped with "the schematic holds ideal elements, which can't be drawn:
+   Xbus". The 20 fF cparasitic on IOUT was taken out of the schematic, since the
+   extracted netlist now carries the drawn bus.
+
+Well tie enclosure
+   The first N-well ties sat 0.2 um inside their wells and failed NW.e (0.24 um)
+   and NW.e1 (0.62 um inside ThickGateOx). Both wells now start 0.8 um and 1.0 um
+   below their first tie.
+
+Lone Metal2 gate pads
+   The generator's Via1 on the lower gate contact left an isolated Metal2 pad, and
+   the 0.5 um devices had source and drain Metal2 below 0.144 um2, so M2.d failed
+   686 times. The gate pads of the thin-oxide devices also came within 0.11 um of
+   the source and drain Metal2 (M2.b). Every device is now generated with
+   ``viagate 0``. The gate climbs on Metal1 to a Via1 0.5 um above its pad, and
+   source and drain Metal2 runs 0.35 um below the diffusion.
+
+Lone Metal1 gate pads
+   Without the Via1, the lower gate contact's Metal1 alone was below 0.09 um2
+   (M1.d, 290 times). It now has a 0.6 um Metal1 tail.
+
+Via2 endcaps
+   Metal3 stubs ended 5 nm past their Via2 and failed M3.c1 2,118 times. Every stub
+   now runs 50 nm past its last cut.
+
+Short buses
+   The buses of the NAND stack nets, which live in one row, were bare via pads and
+   failed M3.d. Every bus now runs 0.5 um past its last via.
+
+Well ties in the array
+   With ties only below and above the 124 um mirror array, LU.a (P+ within 20 um
+   of an N-well tie) failed at 314 places. Ties now run after mirror rows 2, 5, 8
+   and 11 and beside the middle cascode row, symmetric about each array's centre.
+
+Output coupling
+   The first extraction gave IOUT 166 fF of wiring, 74 fF of it to the tail4 track
+   beside it. Outputs now take the tracks nearest the devices with an empty track
+   beside each, and IOUT came down to 76 fF.
+
+Slow mirror gate
+   With 200 ns a code, the first code sweep of the extracted DAC gave a smallest
+   step of 0.85 LSB at slow while the schematic gave 1.000. The extra wiring on the
+   mirror gate (0.8 pF) and on the drains and tails slows the gate's recovery after
+   a code step, and the step was read before it had settled. The sweep now holds
+   each code for 1 us, which reads the static staircase at every corner.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/reference_fingers.patch gives the reference 75 fingers in the
+schematic and draws two more mirror rows of 25 reference fingers north of the
+array. The [[fault]] of signoff/xtal.toml rebuilds the cell with ``make layout
+DRAWN=xtal_dac`` and expects the startup row to fail. In a copy of the tree with
+the patch applied and built, the extracted DAC gave 33.79 uA at code 31 (``signoff
+sim signoff/xtal_dac.toml dac --corner tt``), and ``signoff sim signoff/xtal.toml
+startup --corner slow`` gave 2.198 ms, which misses the 2 ms row.
