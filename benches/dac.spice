@@ -47,13 +47,15 @@ Xenab 0 enab 0 0 sg13_hv_nmos w=20u l=4u ng=20
 save i(viout)
 tran 1n 32u 0 5n
 
-* IOUT at the end of each code's slot
-meas tran iout_code0 find i(viout) at=900n
+* IOUT at the end of each code's slot, the slot parameter again
+let slot = 1u
+let sample = 0.9 * slot
+meas tran iout_code0 find i(viout) at=$&sample
 let previous = iout_code0
 let smallest = 1
 let code = 1
 while code < 32
-  let sample = (code + 0.9) * 1u
+  let sample = (code + 0.9) * slot
   meas tran iout_now find i(viout) at=$&sample
   let step = iout_now - previous
   if step < smallest

@@ -278,8 +278,10 @@ power.total_mw               0.1812 mW         0.1813 mW         at most 0.6
 The collector peak rises by 30 mV and moves to the first enable (3.3 us), because
 the drawn mirror drains and switch tails hold more charge while the switches are
 open, and that charge reaches IOUT when EN rises. The clamp deck run by hand with
-the DAC's wiring capacitors left out gives 1.192 V again. The slow corner, where
-the locked row's worst case lies, was not run.
+the DAC's wiring capacitors left out gives 1.192 V again. At slow, where the
+collector row has its worst case, ``signoff sim signoff/xtal.toml clamp --corner
+slow`` gave 1.234 V with the schematic DAC and 1.281 V with the extracted one,
+against a limit of 1.5 V.
 
 The wall times of these runs are below. The machine was shared with other jobs, so
 they vary by tens of percent from run to run. The same decks were also run by hand
