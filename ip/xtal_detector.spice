@@ -8,10 +8,9 @@ XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matchi
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR3 vbr vbm VSS rhigh w=2u l=8.4u $ 7.6 kohm at 2 um width for matching, PTAT part of the offset
-XR2 vbm vbd VSS rhigh w=2u l=63.4u $ about 51 kohm at 2 um width, against R1, Vbe part of the offset
+XR2 vbr vbd VSS rhigh w=2u l=83.8u $ about 51 kohm at 2 um width, against R1, Vbe part of the offset
 XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
-XQM vbm vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
+XQM vbr vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
 
 * hold the follower collectors about 0.3 V above the bases
@@ -43,7 +42,10 @@ XQD14 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD15 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD16 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
-XMSD hold IDET VSS VSS sg13_hv_nmos w=8u l=32u $ unit ratio at 64 times the area, for matching
+XMSD1 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
+XMSD2 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
+XMSD3 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
+XMSD4 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
 
 * lower the hold node while AMPHI is low
 XMSW hold amphib hyst VSS sg13_hv_nmos w=0.5u l=0.5u $ minimum switch
@@ -69,7 +71,10 @@ XQR14 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD14
 XQR15 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD15
 XQR16 vc rbase ref VSS npn13G2 Nx=1 $ matches XQD16
 XCHR ref VSS cap_cmim w=50u l=50u $ matches XCH
-XMSR ref IDET VSS VSS sg13_hv_nmos w=8u l=32u $ matches XMSD
+XMSR1 ref IDET VSS VSS sg13_hv_nmos w=2u l=32u $ matches XMSD1
+XMSR2 ref IDET VSS VSS sg13_hv_nmos w=2u l=32u $ matches XMSD2
+XMSR3 ref IDET VSS VSS sg13_hv_nmos w=2u l=32u $ matches XMSD3
+XMSR4 ref IDET VSS VSS sg13_hv_nmos w=2u l=32u $ matches XMSD4
 
 * tie hold to the reference until the equalizer releases
 XMEQ hold notready ref VSS sg13_hv_nmos w=0.5u l=4u $ long L limits the follower current at the enable step
