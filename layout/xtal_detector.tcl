@@ -9,8 +9,21 @@ source $root/layout/draw.tcl
 
 set track_pitch 0.9
 set stub_width 0.2
-set trunk_pitch 1.0
+set trunk_pitch 1.2
 set trunk_east -4.0
+
+# Switching nets take the top tracks of a channel and the slow, sensitive ones
+# the bottom, with bias nets between them. On the trunks the base and the fast
+# comparator nets come first, and bias nets separate them from the held nodes.
+set track_order {
+    AMPHI amphib nand x o1 ready late notready enab ENA timer hyst
+    VDDD VDDA VSS IDET pbias vbr vbd n1 vc vs1 vs2 tail mirror
+    ref rbase hold holdf base
+}
+set trunk_order {
+    base VDDD o1 x amphib nand AMPHI VDDA IDET holdf VSS hold pbias ref vbr rbase vbd
+    tail mirror n1 vc vs1 vs2 hyst timer ENA enab notready late ready
+}
 array set channel_nets {}
 array set channel_y {}
 set stubs {}
@@ -23,11 +36,17 @@ proc term {net x y {via 0}} {
 
 # Give the pending terminals to a channel whose upper edge is ytop
 proc channel {name ytop {nets {}}} {
-    global pending stubs channel_nets channel_y track_pitch
+    global pending stubs channel_nets channel_y track_pitch track_order
+    if {$nets eq {}} {
+        foreach net $track_order {
+            if {[lsearch -index 0 $pending $net] >= 0} {
+                lappend nets $net
+            }
+        }
+    }
     foreach item $pending {
-        set net [lindex $item 0]
-        if {[lsearch $nets $net] < 0} {
-            lappend nets $net
+        if {[lsearch $nets [lindex $item 0]] < 0} {
+            error "net [lindex $item 0] has no place in the track order"
         }
     }
     set k 0
@@ -77,7 +96,7 @@ proc check_stubs {} {
 
 # Draw stubs, tracks and trunks
 proc draw_routing {ports} {
-    global stubs channel_y channel_nets stub_width trunk_pitch trunk_east trunk
+    global stubs channel_y channel_nets stub_width trunk_pitch trunk_east trunk trunk_order
     array set span {}
     array set channels_of {}
     foreach item $stubs {
@@ -94,7 +113,10 @@ proc draw_routing {ports} {
 
     # one trunk a net that leaves its channel
     set k 0
-    foreach net [lsort [array names channels_of]] {
+    foreach net $trunk_order {
+        if {![info exists channels_of($net)]} {
+            continue
+        }
         if {[llength $channels_of($net)] > 1 || [lsearch $ports $net] >= 0} {
             set trunk($net) [expr {$trunk_east - $k * $trunk_pitch}]
             incr k
@@ -111,7 +133,7 @@ proc draw_routing {ports} {
             via via3 $x1 $yt 0.4
             lappend reach($net) $yt
         }
-        hwire metal3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yt 0.3
+        hwire metal3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $yt 0.24
     }
     foreach net [array names trunk] {
         set ys [lsort -real $reach($net)]
@@ -251,18 +273,83 @@ load xtal_detector
 set x0 0.0
 set gap 1.2
 
-# Resistors, bias and shunt
+# Comparator filter and gain resistors with the filter capacitor
 set row_bottom 0.0
 set ytop 0.0
+set x $x0
+set x [resistor XRF 0.5 17 10 $x $ytop hold holdf]
+lassign [capacitor XCF 18 $x $ytop holdf VSS] x
+set x [resistor XRL 0.5 168 10 $x $ytop o1 mirror]
+set ytop [expr {[channel filter [expr {$row_bottom - $gap}]] - 1.0}]
+
+# Comparator input pair in common centroid
+set row_bottom $ytop
+set x [expr {$x0 + 2.0}]
+foreach side {1 2 2 1 2 1 1 2} k {1 1 2 2 3 3 4 4} {
+    if {$side == 1} {
+        set x [mos XM1_$k p 8 8 $x $ytop mirror ref tail]
+    } else {
+        set x [mos XM2_$k p 8 8 $x $ytop o1 holdf tail]
+    }
+}
+set ytop [expr {[channel pair [expr {$row_bottom - 2.0}]] - 1.0}]
+
+# Comparator load and hysteresis sink
+set row_bottom $ytop
+set x [expr {$x0 + 1.0}]
+set x [mos XM3 n 16 64 $x $ytop mirror mirror VSS]
+set x [mos XM4 n 16 64 $x $ytop o1 mirror VSS]
+set x [mos XMSH n 0.5 100 $x $ytop hyst IDET VSS]
+row_tie $x0 $x [expr {$row_bottom - 1.0}]
+set ytop [expr {[channel load [expr {$row_bottom - 2.0}]] - 1.0}]
+
+# Second stage, gate and output inverter in one row, NMOS then PMOS
+set row_bottom $ytop
+set x [expr {$x0 + 1.0}]
+set x [mos XM5 n 1 8 $x $ytop x o1 VSS]
+set x [mos XMNA n 1 1 $x $ytop amphib x nand]
+set x [mos XMNB n 1 1 $x $ytop nand ready VSS]
+set x [mos XMNO n 1 0.45 $x $ytop AMPHI amphib VSS]
+row_tie $x0 $x [expr {$row_bottom - 1.0}]
+set x [expr {$x + 2.0}]
+set x [mos XMP5 p 2 4 $x $ytop x pbias VDDA]
+set x [mos XMPA p 1 1 $x $ytop amphib x VDDA]
+set x [mos XMPB p 1 1 $x $ytop amphib ready VDDA]
+set x [mos XMPO p 2 0.45 $x $ytop AMPHI amphib VDDD]
+set ytop [expr {[channel stage [expr {$row_bottom - 2.0}]] - 1.0}]
+
+# Switches and timer logic, NMOS
+set row_bottom $ytop
+set x [expr {$x0 + 1.0}]
+set x [mos XMSW n 0.5 0.5 $x $ytop hold amphib hyst]
+set x [mos XMEQ n 0.5 4 $x $ytop hold notready ref]
+set x [mos XMRT n 0.5 0.5 $x $ytop timer enab VSS]
+set x [mos XMNE n 0.5 0.5 $x $ytop enab ENA VSS]
+set x [mos XMNR1 n 2 1 $x $ytop notready timer VSS]
+set x [mos XMNR2 n 0.5 8 $x $ytop late timer VSS]
+set x [mos XMNR3 n 0.5 0.5 $x $ytop ready late VSS]
+row_tie $x0 $x [expr {$row_bottom - 1.0}]
+set ytop [expr {[channel logic [expr {$row_bottom - 2.0}]] - 1.0}]
+
+# Timer source and logic, PMOS
+set row_bottom $ytop
+set x [expr {$x0 + 2.0}]
+set x [mos XMPT p 0.5 9 $x $ytop timer pbias VDDA]
+set x [mos XMPE p 1 0.5 $x $ytop enab ENA VDDA]
+set x [mos XMPR1 p 0.5 8 $x $ytop notready timer VDDA]
+set x [mos XMPR2 p 4 1 $x $ytop late timer VDDA]
+set x [mos XMPR3 p 1 0.5 $x $ytop ready late VDDA]
+set ytop [expr {[channel timer [expr {$row_bottom - 2.0}]] - 1.0}]
+
+# Bias and shunt resistors
+set row_bottom $ytop
 set x $x0
 set x [resistor XRB 0.5 140 10 $x $ytop base vbd]
 set x [resistor XRBR 0.5 140 10 $x $ytop rbase vbr]
 set x [resistor XR1 1 90 10 $x $ytop vbd n1]
 set x [resistor XR2 2 41.9 2 $x $ytop vbr vbd]
 set x [resistor XRS 0.5 20 10 $x $ytop vs2 VSS]
-set x [resistor XRF 0.5 17 10 $x $ytop hold holdf]
-set x [resistor XRL 0.5 168 10 $x $ytop o1 mirror]
-set ytop [expr {[channel res [expr {$row_bottom - $gap}]] - 1.0}]
+set ytop [expr {[channel bias [expr {$row_bottom - $gap}]] - 1.0}]
 
 # Followers: two rows of sixteen about one channel, detector and replica
 # alternating in a checkerboard with the upper row shifted by 2.25 um
@@ -278,7 +365,7 @@ for {set k 0} {$k < 16} {incr k} {
     }
 }
 set row_bottom [expr {$yup - 3.26}]
-set yfollow [channel npn [expr {$row_bottom - $gap}] {base rbase hold ref vc vbr vbd n1 VSS vs1 vs2}]
+set yfollow [channel npn [expr {$row_bottom - $gap}] {vbd base vc rbase vbr hold ref n1 VSS vs1 vs2}]
 set ylow [expr {$yfollow - $gap - 3.71}]
 for {set k 0} {$k < 16} {incr k} {
     set xk [expr {$x0 + 3.5 + $k * $pitch}]
@@ -299,17 +386,21 @@ follower XQS2 [expr {$xk + 3 * $pitch}] $ylow vs1 vs1 vs2
 join_channel npn
 set ytop [expr {$ylow - 3.26 - 2.0}]
 
-# Capacitors
+# Coupling and shunt capacitors
 set row_bottom $ytop
 set x $x0
 lassign [capacitor XCC 16 $x $ytop XIN base] x xcc ycc
 lassign [capacitor XCCR 16 $x $ytop rbase VSS] x
-lassign [capacitor XCH 50 $x $ytop hold VSS] x
-lassign [capacitor XCHR 50 $x $ytop ref VSS] x
 lassign [capacitor XCS 18 $x $ytop vc VSS] x
-lassign [capacitor XCF 18 $x $ytop holdf VSS] x
 lassign [capacitor XCT 18 $x $ytop timer VSS] x
 set ytop [expr {[channel caps [expr {$row_bottom - $gap}]] - 1.0}]
+
+# Hold capacitors
+set row_bottom $ytop
+set x $x0
+lassign [capacitor XCH 50 $x $ytop hold VSS] x
+lassign [capacitor XCHR 50 $x $ytop ref VSS] x
+set ytop [expr {[channel holds [expr {$row_bottom - $gap}]] - 1.0}]
 
 # Mirror from IDET and the stack current
 set row_bottom $ytop
@@ -336,44 +427,6 @@ foreach order {{D R R D} {R D D R}} index {{1 1 2 2} {3 3 4 4}} {
     set ytop [expr {[channel sinks$k [expr {$row_bottom - 2.0}]] - 1.0}]
 }
 
-# Comparator load and hysteresis sink
-set row_bottom $ytop
-set x [expr {$x0 + 1.0}]
-set x [mos XM3 n 16 64 $x $ytop mirror mirror VSS]
-set x [mos XM4 n 16 64 $x $ytop o1 mirror VSS]
-set x [mos XMSH n 0.5 100 $x $ytop hyst IDET VSS]
-row_tie $x0 $x [expr {$row_bottom - 1.0}]
-set ytop [expr {[channel load [expr {$row_bottom - 2.0}]] - 1.0}]
-
-# Small NMOS: switches, second stage, timer logic, output
-set row_bottom $ytop
-set x [expr {$x0 + 1.0}]
-set x [mos XMSW n 0.5 0.5 $x $ytop hold amphib hyst]
-set x [mos XMEQ n 0.5 4 $x $ytop hold notready ref]
-set x [mos XM5 n 1 8 $x $ytop x o1 VSS]
-set x [mos XMRT n 0.5 0.5 $x $ytop timer enab VSS]
-set x [mos XMNE n 0.5 0.5 $x $ytop enab ENA VSS]
-set x [mos XMNR1 n 2 1 $x $ytop notready timer VSS]
-set x [mos XMNR2 n 0.5 8 $x $ytop late timer VSS]
-set x [mos XMNR3 n 0.5 0.5 $x $ytop ready late VSS]
-set x [mos XMNA n 1 1 $x $ytop amphib x nand]
-set x [mos XMNB n 1 1 $x $ytop nand ready VSS]
-set x [mos XMNO n 1 0.45 $x $ytop AMPHI amphib VSS]
-row_tie $x0 $x [expr {$row_bottom - 1.0}]
-set ytop [expr {[channel logic [expr {$row_bottom - 2.0}]] - 1.0}]
-
-# Comparator input pair in common centroid
-set row_bottom $ytop
-set x [expr {$x0 + 2.0}]
-foreach side {1 2 2 1 2 1 1 2} k {1 1 2 2 3 3 4 4} {
-    if {$side == 1} {
-        set x [mos XM1_$k p 8 8 $x $ytop mirror ref tail]
-    } else {
-        set x [mos XM2_$k p 8 8 $x $ytop o1 holdf tail]
-    }
-}
-set ytop [expr {[channel pair [expr {$row_bottom - 2.0}]] - 1.0}]
-
 # PMOS sources from pbias
 set row_bottom $ytop
 set x [expr {$x0 + 2.0}]
@@ -387,21 +440,8 @@ foreach k {1 2 3} {
 foreach k {1 2 3 4} {
     set x [mos XMT_$k p 2 4 $x $ytop tail pbias VDDA]
 }
-set x [mos XMP5 p 2 4 $x $ytop x pbias VDDA]
-set x [mos XMPT p 0.5 9 $x $ytop timer pbias VDDA]
-set ytop [expr {[channel sources [expr {$row_bottom - 2.0}]] - 1.0}]
+set ybottom [channel sources [expr {$row_bottom - 2.0}]]
 
-# PMOS logic and output
-set row_bottom $ytop
-set x [expr {$x0 + 2.0}]
-set x [mos XMPE p 1 0.5 $x $ytop enab ENA VDDA]
-set x [mos XMPR1 p 0.5 8 $x $ytop notready timer VDDA]
-set x [mos XMPR2 p 4 1 $x $ytop late timer VDDA]
-set x [mos XMPR3 p 1 0.5 $x $ytop ready late VDDA]
-set x [mos XMPA p 1 1 $x $ytop amphib x VDDA]
-set x [mos XMPB p 1 1 $x $ytop amphib ready VDDA]
-set x [mos XMPO p 2 0.45 $x $ytop AMPHI amphib VDDD]
-set ybottom [channel output [expr {$row_bottom - 2.0}]]
 
 check_stubs
 set ports {IDET ENA AMPHI VDDA VDDD VSS}
