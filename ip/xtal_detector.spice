@@ -8,7 +8,9 @@ XMP0 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=4u $ PMOS unit, long L for matchi
 
 * bias the bases and set the offset
 XMP1 vbr pbias VDDA VDDA sg13_hv_pmos w=4u l=4u ng=2 $ two units, 1 uA stack current
-XR2 vbr vbd VSS rhigh w=2u l=83.8u $ about 51 kohm at 2 um width, against R1, Vbe part of the offset
+* The whole offset is R2/R1 times the Vbe of XQM. A PTAT part made in rhigh followed
+* the res corner, and one made from a device ratio rose too fast with temperature.
+XR2 vbr vbd VSS rhigh w=2u l=86.2u $ 2 um width for matching, drawn as two 43.1 um segments
 XR1 vbd n1 VSS rhigh w=1u l=90u b=9 $ 1.5 Mohm, 0.44 uA from one Vbe
 XQM vbr vbd n1 VSS npn13G2 Nx=1 $ Vbe multiplier, same device as the followers
 XQ1 n1 n1 VSS VSS npn13G2 Nx=1 $ one Vbe lifts the emitters clear of the sinks
@@ -42,6 +44,7 @@ XQD14 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD15 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XQD16 vc base hold VSS npn13G2 Nx=1 $ smallest npn, least base capacitance
 XCH hold VSS cap_cmim w=50u l=50u $ 3.75 pF, 5 mV ripple, 0.25 us decay
+* Both sinks are four separate units, so that the layout can interleave them.
 XMSD1 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
 XMSD2 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA
 XMSD3 hold IDET VSS VSS sg13_hv_nmos w=2u l=32u $ quarter of 0.5 uA

@@ -347,7 +347,7 @@ set x $x0
 set x [resistor XRB 0.5 140 10 $x $ytop base vbd]
 set x [resistor XRBR 0.5 140 10 $x $ytop rbase vbr]
 set x [resistor XR1 1 90 10 $x $ytop vbd n1]
-set x [resistor XR2 2 41.9 2 $x $ytop vbr vbd]
+set x [resistor XR2 2 43.1 2 $x $ytop vbr vbd]
 set x [resistor XRS 0.5 20 10 $x $ytop vs2 VSS]
 set ytop [expr {[channel bias [expr {$row_bottom - $gap}]] - 1.0}]
 
