@@ -12,7 +12,7 @@ C0 XIN XOUT 3p
 * Motional arm, rm and the preload current ilm as parameters
 * Lm gives 24 MHz at the load of trim code 32 (model/pierce.py)
 .subckt xtal_motional XIN XOUT rm=60 ilm=0
-Lm XIN mid 8.801434m ic={ilm}
+Lm XIN mid 8.801416m ic={ilm}
 Cm mid cm 5f
 Rm cm XOUT {rm}
 .ends xtal_motional

@@ -49,7 +49,7 @@ Xclk3 clk_b3 clkout vddd 0 sg13g2_inv_1
 * arm ends the kick at arm_ma.
 Xarm xin arm_sense xtal_motional rm=20
 Vsense arm_sense arm_kick 0
-Bkick arm_kick xout V = {2 * 8.801434m * arm_ma * 1m / 0.41667u} * sin(150796447.372 * time) * (time < 0.41667u ? 1 : 0)
+Bkick arm_kick xout V = {2 * 8.801416m * arm_ma * 1m / 0.41667u} * sin(150796447.372 * time) * (time < 0.41667u ? 1 : 0)
 
 * 0.8 ns steps: at 0.9 and 1 ns trap stopped on the core npn at the fast corner,
 * where the collector falls into saturation at each crest of the base

@@ -20,7 +20,7 @@ CM = 5e-15
 C0 = 3e-12
 RM = 60.0
 # code 32's load from the extracted core at tt, from the fixed trim table's pulling
-LOAD = 4.1025e-12
+LOAD = 4.1242e-12
 LM = 1.0 / ((2 * math.pi * FREQUENCY / (1 + CM / (2 * (C0 + LOAD)))) ** 2 * CM)
 
 
