@@ -283,7 +283,12 @@ model, logic and sign-off configurations were read again.
      - The detector's PTAT offset was an rhigh times a mirrored IDET, so it followed
        the rhigh sheet. The trip reached 93.26 mV at ff_wcs and the release fell to
        76.13 mV at ss_bcs.
-     - FR2_FIX
+     - The offset is now R2/R1 times the Vbe of the multiplier's npn alone, a ratio of
+       two rhigh resistors, so the rhigh sheet cancels. Two attempts to take a PTAT
+       part from a sink ratio instead (5:4, then with the replica's base resistor
+       scaled to match) missed a crossing: the first at 95.37 mV (ff_wcs), the second
+       at 75.89 mV (ss_bcs), because a true PTAT term rises faster with temperature
+       than the old rhigh-times-IDET term did. The detector notes record each attempt.
      - trip at the crossings (``make crossings``), and the detector's mismatch rows at
        tt, slow and fast on the extracted detector.
    * - FR3

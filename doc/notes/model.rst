@@ -85,8 +85,11 @@ Note that the transistors' amplitude depends on how long each drive step settles
 The base's DC point moves with the swing through the bias loop of Rf, with a time
 constant of about 45 cycles, and the Zc1 tables settle each step for 20 cycles.
 At bias code 6, trim code 42, tt, -Re{Zc1} at 94 mV read 58.5 ohm after 20 cycles
-and 62.9 ohm after 130. You can set ``MODEL_SETTLE_CYCLES`` to settle every step for
-longer. With 150 cycles (about 6.5 CPU-minutes a corner) the bench gave:
+and 62.9 ohm after 130. The bench therefore finds each code's crossing of 60 ohm on
+its 20-cycle table and measures the two drive steps that bracket it again, settled
+for 120 cycles each (benches/zc1.py, settled_crossing). The table above was taken
+before that change. An earlier run with every step settled for 150 cycles, about
+6.5 CPU-minutes a corner, gave:
 
 ====== ==================== ======
 Corner Transistors (mV)     Error
@@ -98,8 +101,7 @@ fast   67.7, 96.5, 123.0    4.57
 ====== ==================== ======
 
 The model then lies 3 to 5 % below the transistors at every code, because the
-settled tables read the steady amplitude 4 to 7 % higher. The bench keeps the Zc1
-tables' own 20 cycles, the same as the search bench's, to stay within its CPU time.
+settled tables read the steady amplitude 4 to 7 % higher.
 
 Phase-noise estimate
 --------------------

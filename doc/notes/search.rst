@@ -12,7 +12,7 @@ is never code 0.
 --------------
 
 A 20 ohm crystal is legal, and it triples the relaxation time of every code, so
-the wait pin is set to 3,300 ticks in place of 1,100. ``make rm20`` runs the search
+the wait pin is set to 4,200 ticks in place of 1,400. ``make rm20`` runs the search
 bench at tt with Rm = 20 ohm on the schematic. Its last run gave:
 
 ======================== =========
@@ -27,7 +27,18 @@ Lowest amplitude after
 the first trip           82.5 mV
 ======================== =========
 
-Code 2 settles at 78.6 mV, below the 87.8 mV trip, so its trial failed and code 3
+That run was made with waits of 3,300 and 1,100 ticks. Code 2 settles at 78.6 mV, below the 87.8 mV trip, so its trial failed and code 3
 was restored at once. The amplitude never fell below the release level, so the
 clock stayed usable through the whole search. The amplitude is inside the
 specification's 70 to 150 mV window. Only tt has been run with 20 ohm.
+
+Wait against relaxation
+-----------------------
+
+Each trial must be held for at least four relaxation times of the code on trial, or
+a code that settles near the release can still read above it when its wait ends.
+The search bench computes every visited code's steady amplitude and relaxation time
+from its Zc1 table and fails when a code whose steady amplitude lies within 10 mV of
+the release relaxes more slowly than a quarter of the wait. At fast, code 4 relaxed
+in 0.611 ms, so the wait for a 60 ohm crystal is now 1,400 ticks (2.8 ms at 32 MHz)
+in place of 1,100, and 4,200 ticks for 20 ohm.
