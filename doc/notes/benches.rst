@@ -103,19 +103,28 @@ that the row reads. The run is about a tenth shorter.
 Settling of the Zc1 drive steps
 -------------------------------
 
-Each drive step of a Zc1 table settles for 20 cycles before its 20 measured cycles.
+Each drive step of a Zc1 table settles for 20 cycles before its measured cycles.
 The base's DC point moves with the swing through the bias loop of Rf, with a time
 constant of about 45 cycles, so the tables read -Re{Zc1} low. At bias code 6, trim
 code 42, tt, on the extracted core, it read 58.5 ohm at 94 mV after 20 cycles and
-62.9 ohm after 130. The steady amplitudes of the search, power and main benches and
-the model bench's transistor figures therefore read 4 to 7 % low (model bench with
-150 settling cycles, in the model bench notes). The error lowers the searched
-amplitude and the floor, which makes the 70 mV rows harder to meet, and the start-up
-bench's Rneg(A), which lengthens the start-up time. Only the upper limit of the
-steady amplitude (150 mV) is read on the easy side, and its worst figure lies more
-than 50 mV below it. The whole-circuit runs of the main bench do not use the tables.
+62.9 ohm after 130, and the steady amplitudes read 4 to 7 % low.
+
 Settling every step for 150 cycles would cost about 20 CPU-minutes a corner in each
-of the search, power and main benches, so the tables keep 20.
+of the search, power and main benches. The tables therefore keep 20 cycles for the
+search's sequence, and the steady amplitude of a code (the search bench's base_mv,
+the power bench's preload and the model bench's transistor figures) comes from the
+two drive steps that bracket -Re{Zc1} = 60 ohm in its table, measured again in one
+run with 120 settling cycles each. At the code and trim above, at tt, the 20-cycle
+table gave 94.63 mV, the settled pair 99.72 mV (98.52 mV with 80 cycles) and a table
+with every step settled for 150 cycles 100.18 mV. The pair costs about as much as
+two partial tables.
+
+The search's sequence still runs on the 20-cycle tables, so the floor (the lowest
+amplitude between the first trip and done) and the choice of code are taken with
+-Re{Zc1} about 3 ohm low, which lets a trial decay a little faster than it would.
+The start-up bench's Rneg(A) reads low for the same reason, so its time reads long.
+The main bench's whole-circuit runs do not use the tables' -Re{Zc1}, only their
+amplitude against drive current, which settling does not move.
 
 Operating point of one mismatch sample at fast
 ----------------------------------------------
