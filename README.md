@@ -33,18 +33,21 @@ clock come from the chip.
 
 | Block | File | Contents |
 |---|---|---|
-| xtal_core | ip/xtal_core.spice | npn13G2 in common emitter, rhigh feedback resistor, sg13_hv NMOS series clamp held in triode by its gate stack, pull-downs, the enable sequence and both trim banks; the drawn cell |
-| xtal_bank | ip/xtal_bank.spice | fixed cap_cmim and six binary cap_cmim bits (LSB 0.095 pF) with sg13_lv switches, drivers and a leakage-tracking plate bias |
-| xtal_dac | ip/xtal_dac.spice | 5-bit cascoded sg13_hv PMOS DAC from IBIAS, level shifters, clamp and detector bias outputs; EN cuts IOUT and ICLAMP at once |
-| xtal_detector | ip/xtal_detector.spice | AC-coupled npn follower peak detector, replica, offset stack, hysteresis comparator and enable blanking |
-| xtal_squarer | ip/xtal_squarer.spice | cap_cmim coupling, self-biased inverter with a replica, gain stage and buffer into VDDD |
-| xtal_osc | ip/xtal_osc.spice | the four top blocks and the estimated load on IDET, included by the benches |
+| xtal_core | ip/xtal_core.spice | npn13G2 in common emitter, rhigh feedback resistor, sg13_hv NMOS series clamp held in triode by its gate stack, a swing limiter, pull-downs, the enable sequence and both trim banks; drawn |
+| xtal_bank | ip/xtal_bank.spice | fixed cap_cmim and six binary cap_cmim bits (LSB 0.095 pF) with sg13_lv switches, drivers and a leakage-tracking plate bias; drawn twice inside xtal_core |
+| xtal_dac | ip/xtal_dac.spice | 5-bit cascoded sg13_hv PMOS DAC from IBIAS, level shifters, clamp and detector bias outputs; EN cuts IOUT and ICLAMP at once; drawn |
+| xtal_detector | ip/xtal_detector.spice | AC-coupled npn follower peak detector, replica, Vbe-ratio offset, hysteresis comparator and enable blanking; drawn |
+| xtal_squarer | ip/xtal_squarer.spice | cap_cmim coupling, self-biased inverter with a replica, gain stage and buffer into VDDD; drawn |
+| xtal_osc | ip/xtal_osc.spice | the four top blocks and the estimated routes between them, included by the benches |
 | xtal_search | rtl/xtal_search.sv | the wake-up search and tracking logic that drives B[4:0] from AMPHI, synthesisable SystemVerilog, placed and routed by the stock OpenROAD flow in flow/ |
 
-The core is drawn as one cell with both banks by layout/xtal_core.tcl, a Magic
-script that sources layout/xtal_bank.tcl. Every bench of the whole oscillator
-simulates its extracted netlist. The picture below is drawn from the GDS by
-layout/plot.py (`make plot`).
+Each analog block but the bank is drawn as a cell of its own by a short Magic
+script in layout/ (xtal_core.tcl, which sources xtal_bank.tcl for both banks,
+xtal_dac.tcl, xtal_detector.tcl and xtal_squarer.tcl). Every bench of the whole
+oscillator simulates the four extracted netlists, and ip/xtal_osc.spice adds the
+estimated routes between the cells. The top cell that places the four is not drawn
+yet. The pictures are drawn from the GDS by layout/plot.py (`make plot`); the core
+is shown below, and each block's notes in doc/notes/ show its own cell.
 
 ![Drawn core](doc/xtal_core.png)
 
@@ -124,20 +127,21 @@ come from requirements.txt into .venv, cocotb among them. The sign-off tool `sig
 sign-off: only a last line of SIGNOFF PASS is signed off. While rows of a
 configuration stay on signoff/pending, its `signoff run` ends in SIGNOFF OPEN.
 
-Set up and run the main bench (the whole oscillator one code either side of the
-search's result) at the typical corner:
+Set up, draw and extract the cells, and run the main bench (the whole oscillator
+one code either side of the search's result) at the typical corner:
 
     make main
 
-Set up and run every test, draw and extract the core, measure its layout rules, then
-run `signoff run` on every configuration in signoff/ (the whole oscillator and the
-drawn core):
+Set up and run every test, draw and extract every cell, measure their layout rules,
+then run `signoff run` on every configuration in signoff/ (the whole oscillator and
+each drawn cell):
 
     make test
 
 `make BENCH CORNER=slow` runs one bench at one corner, for example `make clamp
-CORNER=fast`. `make layout` draws and extracts the core, `make rules` measures the
-latch-up and wide-metal rules on it, and `make plot` draws its picture. `make rm20`
+CORNER=fast`, and first draws and extracts whatever cell is missing or older than its
+script. `make layout` draws and extracts every cell again, `make rules` measures the
+latch-up and wide-metal rules on them, and `make plot` draws their pictures. `make rm20`
 runs the search with a 20 ohm crystal, and `make crossings` runs each block's shortest
 bench at the crossings of the operating ranges. `make logic` and `make flow` run the
 search logic's bench and its OpenROAD flow. `make trim-table` stores the fixed trim
@@ -154,8 +158,8 @@ trim-table, trim and plots is part of `make test`.
 | flow/ | the stock OpenROAD flow's configuration, constraints and the script that runs it and reads its reports |
 | benches/ | plain ngspice benches, the crystal and board model, and the command benches in Python (`python -m benches.osc` and so on) with their ngspice runner and Zc1 tables |
 | model/ | the Python model: the chapter's equations, one subject a file |
-| layout/ | the Magic scripts of the drawn core and its bank, the GDS and netlist steps after Magic, the own rule check, and the picture script |
-| signoff/ | the two sign-off configurations, their copies of the locked limits, and the pending list |
+| layout/ | the Magic scripts of the drawn cells and their shared procedures, the GDS and netlist steps after Magic, the own rule check, and the picture script |
+| signoff/ | the sign-off configurations of the whole oscillator and of each drawn cell, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossings run, outside CI |
 | tests/ | unit tests of the model, the measurements and the layout scripts, the logic bench's cases, and the planted faults |
 | doc/ | the datasheet, the trim procedure, design review, design notes, the plots and their script |
