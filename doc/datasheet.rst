@@ -11,8 +11,9 @@ search logic whether the base amplitude is above its threshold, and a squarer tu
 the sine at XIN into CLKOUT in the 1.2 V domain.
 
 The core (the npn, its feedback resistor, the clamp, the enable devices and both
-banks) is a drawn cell. The DAC, detector and squarer are so far simulated as
-schematics with estimated wire loads. The search logic (xtal_search) that drives
+banks), the DAC, the detector and the squarer are four drawn cells, and every figure
+of the whole oscillator below is simulated on their extracted netlists with estimated
+routes between them. The top cell that places the four is not drawn yet. The search logic (xtal_search) that drives
 B[4:0] from AMPHI is synthesisable SystemVerilog for your digital domain, placed and
 routed by the stock OpenROAD flow of the kit.
 
@@ -71,8 +72,8 @@ EN rises and then waits for it. Once the detector trips, the logic runs a
 successive-approximation search for the smallest bias code whose steady amplitude
 stays above the detector's threshold (77 to 93 mV). Each trial is held for a number
 of ticks set on its wait pin (64 clock cycles a tick), which must cover four
-relaxation times of the amplitude: 1,100 ticks at a 32 MHz search clock for a 60 ohm
-crystal and 3,300 ticks for a 20 ohm one. A trial ends at the first tick with AMPHI low,
+relaxation times of the amplitude: 1,400 ticks at a 32 MHz search clock for a 60 ohm
+crystal and 4,200 ticks for a 20 ohm one. A trial ends at the first tick with AMPHI low,
 and the last passing code is then restored for one wait, whatever AMPHI does, so code
 0 is never applied. After the search the result is held once more and stepped up one
 code a wait while AMPHI is low, and done is asserted. The search is done about 15 ms after
@@ -104,13 +105,16 @@ Crystal and board
 -----------------
 
 Every figure below is taken with this bench model of the crystal and board. A
-crystal with a lower motional resistance is legal.
+crystal with a lower motional resistance is legal. Order the crystal for 24 MHz at a
+load capacitance of 4.12 pF, which is the load of trim code 32 at tt (the fixed
+trim table, from the extracted cells). The trim range is then centred on 24 MHz.
 
 ========================== ======================================================
 Element                    Value
 ========================== ======================================================
+Frequency                  24 MHz at a load of 4.124 pF
 Motional Cm, Rm            5 fF, 60 ohm (worst case)
-Motional Lm                8.8011 mH, series resonance 23.992004 MHz
+Motional Lm                8.801416 mH, series resonance 23.991581 MHz
 Shunt C0                   3 pF
 Each pin to ground         1.5 pF (pad, package and board)
 Pin to pin                 0.2 pF (package)
