@@ -27,20 +27,20 @@ Procedure
 6. Write k to T[5:0]. The code is static and must be held for as long as the
    oscillator is used.
 
-The table covers +83.1 to -53.9 ppm about mid code. A part whose error lies outside
+The table covers +82.5 to -53.6 ppm about mid code. A part whose error lies outside
 that range ends at code 0 or 63, and its residual is given by the same expression,
 so it can be screened on the tester before the code is stored.
 
 An example: a count of 6,000,282 gives f = 24,001,128 Hz and e = +47.0 ppm. The
-table's nearest entry to -47.0 ppm is -46.364 ppm at code 58, which leaves
-(1 + 47.0e-6)(1 - 46.364e-6) - 1 = +0.6 ppm.
+table's nearest entry to -47.0 ppm is -47.745 ppm at code 59, which leaves
+(1 + 47.0e-6)(1 - 47.745e-6) - 1 = -0.7 ppm.
 
 Trim table
 ----------
 
 The table holds, for every code, the bank capacitances C1 and C2 to ground, C3 across
 the crystal, the pulling from series resonance and the frequency against code 32 that
-step 5 uses. It comes from the extracted core at tt with no mismatch, at bias code 8,
+step 5 uses. It comes from the extracted cells at tt with no mismatch, at bias code 8,
 with the pulling converted by the model (p = -omega Cm Im{Zc} / 2 where each code's
 Zc circle meets Rc = 60 ohm). It is a generated file: ``make trim-table`` runs
 ``signoff sim signoff/xtal.toml trimtable --corner tt`` and stores the run's table.
