@@ -63,8 +63,10 @@ the frequency that the tester counts and the frequency at the code picked from t
 fixed table. The residual is the error of that frequency against 24 MHz. The count
 is taken at the corner's own temperature, as the part would be trimmed there.
 
-Each residual below is the worst of the 10 samples, with the sample that gave it.
-The run took 21 CPU-minutes and is not part of CI.
+Each residual below is the worst of the 10 samples, with the sample that gave it,
+from ``make trim`` on the extracted cells with the crystal ordered for code 32's load
+(commit 9267129, outside CI). The run took
+10 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -75,29 +77,26 @@ The run took 21 CPU-minutes and is not part of CI.
      - Crystal 0 ppm
      - Crystal +30 ppm
    * - tt
-     - +18.8 to +19.0 ppm
-     - +0.920 ppm (sample 6)
-     - -0.426 ppm (sample 2)
-     - -0.305 ppm (sample 2)
+     - -0.2 to 0.0 ppm
+     - -0.386 ppm (sample 1)
+     - -0.184 ppm (sample 3)
+     - -0.137 ppm (sample 1)
    * - slow
-     - +5.8 to +6.0 ppm
-     - -0.212 ppm (sample 5)
-     - -0.631 ppm (sample 5)
-     - -0.392 ppm (sample 5)
+     - -13.2 to -13.0 ppm
+     - +1.809 ppm (sample 10)
+     - +1.592 ppm (sample 5)
+     - -0.801 ppm (sample 1)
    * - fast
-     - +32.8 to +33.0 ppm
-     - +0.964 ppm (sample 10)
-     - +1.984 ppm (sample 1)
-     - +10.648 ppm (sample 10), code 63, out of range
+     - +13.8 to +14.0 ppm
+     - -0.199 ppm (sample 3)
+     - +0.552 ppm (sample 6)
+     - +0.798 ppm (sample 6)
 
-At tt and slow every part ends within 1 ppm of 24 MHz. At fast, code 32 already
-sits 33 ppm above 24 MHz with a nominal crystal, because the best-case capacitor
-corner lowers the load. A crystal 30 ppm high then needs -63 ppm, beyond the
--52.4 ppm of code 63, and the part ends at code 63 with +10.6 ppm left. Even at tt
-code 32 sits 18.8 ppm high: its load is about 4.1 pF (from its 352 ppm of pulling)
-against the 4.5 pF at which the bench crystal gives 24 MHz, so the trim range about
-24 MHz is off centre by as much. At fast with a nominal crystal the residual reaches
-2.0 ppm, because the fast parts' steps are larger than those of the tt table.
+Every part ends within 2 ppm of 24 MHz. Code 32 sits 13 ppm low at slow and 14 ppm
+high at fast with a nominal crystal, because the capacitor corners move the load, so
+a crystal 30 ppm off needs at most 44 ppm of pulling, inside the +78 and -52 ppm
+that the codes reach at every corner. The residual is largest at slow, where the
+steps are larger than those of the tt table.
 
 The residual leaves out the tester reference's error, the dependence of pulling on
 the bias code, the crystal's tolerance of Cm and C0, and any drift of the crystal or
