@@ -4,12 +4,15 @@ import sys
 
 from . import detector, preload, sequence, spice
 
-# The growing code starts 6% above the trip and the decaying code 6% below the
-# release, so each run asks AMPHI for a definite level. At 4% the slow corner's
-# comparator switched only in the last cycles of the run. The decaying run's
-# margin is then read below the release, which is where the search needs that
-# code to fail.
-PRELOAD = {1: (0, 1.06), -1: (1, 0.94)}
+# Runs: figure, code offset from the result, preload level (0 trip, 1 release) and
+# ratio, measured cycles. The growing code starts 6% above the trip, so its run asks
+# AMPHI to rise; at 4% the slow corner's comparator switched only in the last cycles.
+# The code below the result is read at the trip for its margin. It may settle inside
+# the hysteresis band, where the search lifts it, so a short third run starts it 6%
+# below the release and asks AMPHI for a definite low.
+RUNS = (("grow_margin_ohm", 1, 0, 1.06, preload.MEASURE_CYCLES),
+        ("decay_margin_ohm", -1, 0, 1.0, preload.MEASURE_CYCLES),
+        (None, -1, 1, 0.94, 40))
 LEVELS = {True: "high", False: "low", None: "toggling"}
 
 
@@ -28,20 +31,22 @@ def main():
         raise RuntimeError("search result %d leaves no code on both sides" % result)
 
     figures, ratios, states = {}, [], []
-    for code, sign, figure in ((result + 1, 1, "grow_margin_ohm"),
-                               (result - 1, -1, "decay_margin_ohm")):
-        level, ratio = PRELOAD[sign]
+    for figure, offset, level, ratio, cycles in RUNS:
+        code = result + offset
         current = tables.current_for(code, ratio * levels[level])
-        data, window = preload.simulate(code, trim, current, rm, "osc")
-        rneg = preload.closed_loop(data, window, rm)
-        ratio = preload.clock_ratio(data, window, vddd)
+        name = "osc" if figure else "osc_low"
+        data, window = preload.simulate(code, trim, current, rm, name, cycles)
+        clock = preload.clock_ratio(data, window, vddd)
         state = preload.detector_state(data, window, vddd, levels)
-        print("code %d: closed-loop -Re{Zc} %.1f ohm, %.4f clock edges a period, "
-              "base %.1f mV, AMPHI %s then %s, expected %s" % (
-                  code, rneg, ratio, 1e3 * state[0], LEVELS[state[3]], LEVELS[state[1]],
-                  {True: "high", False: "low", None: "either"}[state[2]]), file=sys.stderr)
-        figures[figure] = sign * (rneg - rm)
-        ratios.append(ratio)
+        text = "code %d from %.1f mV: " % (code, 1e3 * ratio * levels[level])
+        if figure:
+            rneg = preload.closed_loop(data, window, rm)
+            figures[figure] = offset * (rneg - rm)
+            text += "closed-loop -Re{Zc} %.1f ohm, " % rneg
+        print(text + "%.4f clock edges a period, base %.1f mV, AMPHI %s then %s, expected %s" % (
+            clock, 1e3 * state[0], LEVELS[state[3]], LEVELS[state[1]],
+            {True: "high", False: "low", None: "either"}[state[2]]), file=sys.stderr)
+        ratios.append(clock)
         states.append(state)
 
     for name, value in figures.items():

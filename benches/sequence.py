@@ -33,7 +33,8 @@ def run(detector_levels, trim_code=None, name="search"):
     log("trim code %d" % trim_code)
     trip, release = detector_levels
     log("detector trip %.1f mV, release %.1f mV" % (1e3 * trip, 1e3 * release))
-    tables = zc1.Tables(trim_code, name=name, partial=zc1.SETTLED_CURRENTS)
+    tables = zc1.Tables(trim_code, name=name, partial=zc1.SETTLED_CURRENTS,
+                        levels=detector_levels, rm=rm)
     timing = search.Timing(wait_ticks=WAIT_TICKS[rm])
     trace = search.run(tables.rneg, search.Detector(trip, release), timing, rm=rm)
     if trace.timed_out:

@@ -99,21 +99,31 @@ FULL_SCALE = 31
 # base's DC point with the swing with a time constant of about 45 cycles, so a step
 # read after SETTLE_CYCLES gives -Re{Zc1} about 3 ohm low.
 SETTLED_STEP_CYCLES = 120
+# short-table steady amplitudes, against the release and the trip, whose codes are
+# corrected for settling in a sequence
+NEAR_LEVELS = (0.8, 1.25)
 
 
 class Tables:
     """Large-signal tables of the codes that a sequence visits, measured when first asked.
 
     With partial, every code but full scale is measured at those currents only, and
-    asking such a code below its smallest amplitude fails.
+    asking such a code below its smallest amplitude fails. With levels (the detector's
+    trip and release), a partial code whose steady amplitude lies near them is
+    corrected for settling: its two drive steps that bracket rm are measured again
+    with settled steps, and the mean difference is added to its -Re{Zc1}.
     """
 
-    def __init__(self, trim, currents=CURRENTS, name="zc1", partial=None):
+    def __init__(self, trim, currents=CURRENTS, name="zc1", partial=None, levels=None,
+                 rm=60.0):
         self.trim = trim
         self.full = list(currents)
         self.partial = list(partial) if partial else None
         self.name = name
+        self.levels = levels
+        self.rm = rm
         self.tables = {}
+        self.pairs = {}
         self.functions = {}
 
     def currents(self, code):
@@ -121,8 +131,37 @@ class Tables:
 
     def table(self, code):
         if code not in self.tables:
-            self.tables[code] = measure(code, self.trim, self.currents(code), self.name)
+            rows = measure(code, self.trim, self.currents(code), self.name)
+            if self.levels and self.currents(code) is self.partial:
+                rows = self.corrected(code, rows)
+            self.tables[code] = rows
         return self.tables[code]
+
+    def corrected(self, code, rows, measure_table=None):
+        """Rows with -Re{Zc1} raised by the settling offset, for a code near the levels."""
+        measure_table = measure_table or measure
+        order = np.argsort(rows[:, 0])
+        pairs = [(a, r) for a, r, _ in rows[order]]
+        below = np.nonzero(rows[order, 1] <= self.rm)[0]
+        if len(below) == 0 or below[0] == 0:
+            return rows
+        from model.search import steady_amplitude
+        steady = steady_amplitude(pairs, self.rm)
+        trip, release = self.levels
+        if not NEAR_LEVELS[0] * release <= steady <= NEAR_LEVELS[1] * trip:
+            return rows
+        low = below[0] - 1
+        currents = np.asarray(self.currents(code))[order][low:low + 2]
+        pair = measure_table(code, self.trim, list(currents), self.name + "_settled",
+                             settle=SETTLED_STEP_CYCLES)
+        offset = float(np.mean(pair[:, 1] - rows[order][low:low + 2, 1]))
+        print("code %d: settled steps read -Re{Zc1} %.2f ohm higher at %.1f mV"
+              % (code, offset, 1e3 * steady), file=sys.stderr, flush=True)
+        self.pairs[code] = pair
+        rows = rows.copy()
+        rows[:, 1] += offset
+        return rows
+
 
     def rneg(self, code, amplitude):
         if code not in self.functions:
@@ -147,7 +186,14 @@ class Tables:
 
 
 def settled_steady(tables, code, rm, settle=SETTLED_STEP_CYCLES, measure_table=None):
-    """Steady amplitude of one code of the tables from drive steps settled for settle cycles."""
+    """Steady amplitude of one code of the tables from drive steps settled for settle cycles.
+
+    A settled pair that the tables already hold for the code is used when it
+    straddles rm.
+    """
+    pair = tables.pairs.get(code)
+    if pair is not None and pair[0][1] > rm >= pair[1][1]:
+        return search_steady(pair, rm)
     return settled_crossing(code, tables.trim, tables.table(code), tables.currents(code), rm,
                             "%s_settled" % tables.name, settle, measure_table)
 

@@ -86,6 +86,7 @@ class ShortTables:
 
     def __init__(self, lag):
         self.lag = lag
+        self.pairs = {}
 
     def currents(self, code):
         return zc1.SETTLED_CURRENTS
@@ -130,3 +131,28 @@ def test_settled_steady_fails_outside_the_table():
         zc1.settled_steady(ShortTables(0.0), 8, 20.0, measure_table=settled_measure([]))
     with pytest.raises(spice.SimulationError):
         zc1.settled_steady(ShortTables(0.0), 8, 200.0, measure_table=settled_measure([]))
+
+
+def correction_case(levels, lag=3.0):
+    tables = zc1.Tables(37, partial=zc1.SETTLED_CURRENTS, levels=levels)
+    rows = ShortTables(lag).table(8)
+    asked = []
+    return tables, tables.corrected(8, rows, measure_table=settled_measure(asked)), rows, asked
+
+
+def test_a_code_near_the_levels_is_raised_by_its_settled_offset():
+    # short steady near 95 mV against a trip of 88 and a release of 84 mV
+    tables, corrected, rows, asked = correction_case((0.088, 0.084))
+    assert asked == [([210e-6, 290e-6], zc1.SETTLED_STEP_CYCLES)]
+    assert corrected[:, 1] - rows[:, 1] == pytest.approx([3.0] * len(rows))
+    assert corrected[:, 0] == pytest.approx(rows[:, 0])
+    assert zc1.settled_steady(tables, 8, 60.0, measure_table=settled_measure(asked)) == \
+        pytest.approx(0.100, rel=0.02)
+    assert len(asked) == 1
+
+
+def test_a_code_far_from_the_levels_is_left_alone():
+    for levels in ((0.050, 0.045), (0.150, 0.140)):
+        _, corrected, rows, asked = correction_case(levels)
+        assert asked == []
+        assert corrected is rows
