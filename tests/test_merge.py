@@ -68,3 +68,59 @@ def test_model_switches_come_from_the_schematic():
     assert carried == 1
     assert lines[0].endswith("selft=0")
     assert lines[1:] == extracted[1:]
+
+
+CHAIN = """.subckt cell A B G VSS
+X1 n2 n1 VSS rhigh l=30u w=0.5u
+X2 A n1 VSS rhigh l=30u w=0.5u
+X3 n2 B VSS rhigh l=40u w=0.5u
+X4 B G VSS VSS sg13_lv_nmos w=1u l=0.13u
+Cw0 n1 VSS 4e-15
+Cw1 n2 G 2e-15
+Cw2 n1 n2 1e-15
+Cw3 A VSS 1e-15
+.ends cell
+""".splitlines()
+
+
+def capacitance(lines):
+    total = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("C"):
+            for node in fields[1:3]:
+                total[node] = total.get(node, 0.0) + float(fields[3])
+    return total
+
+
+def test_series_segments_join_with_their_capacitance_at_the_ends():
+    for lines in (CHAIN, CHAIN[:1] + CHAIN[3:4] + CHAIN[1:3] + CHAIN[4:]):
+        text, joined = merge_parallel.merge_series(lines)
+        assert joined == 2
+        resistors = [line for line in text if " rhigh " in line]
+        assert len(resistors) == 1
+        assert sorted(resistors[0].split()[1:3]) == ["A", "B"]
+        assert parameter(resistors[0], "l") == pytest.approx(100.0)
+        assert not any(" n1 " in line or " n2 " in line for line in text)
+        total = capacitance(text)
+        # n1 lies nearer A, n2 nearer B; the cap between them now spans the ends
+        assert total["A"] == pytest.approx(1e-15 + 4e-15 + 1e-15)
+        assert total["B"] == pytest.approx(2e-15 + 1e-15)
+        assert total["G"] == pytest.approx(2e-15)
+
+
+def test_segments_stay_apart_at_a_device_a_port_or_another_width():
+    device = [line.replace("X4 B G", "X4 n1 G") for line in CHAIN]
+    text, joined = merge_parallel.merge_series(device)
+    assert joined == 1
+    port = [line.replace(".subckt cell A B G VSS", ".subckt cell A B G n1 VSS") for line in CHAIN]
+    assert merge_parallel.merge_series(port)[1] == 1
+    wide = [line.replace("X1 n2 n1 VSS rhigh l=30u w=0.5u", "X1 n2 n1 VSS rhigh l=30u w=1u")
+            for line in CHAIN]
+    assert merge_parallel.merge_series(wide)[1] == 0
+
+
+def test_a_resistor_with_other_parameters_fails():
+    garbled = [line.replace("l=30u w=0.5u", "l=30u w=0.5u b=3") for line in CHAIN]
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge_series(garbled)
