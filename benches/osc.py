@@ -5,12 +5,13 @@ import sys
 from . import detector, preload, sequence, spice
 
 # Runs: figure, code offset from the result, preload level (0 trip, 1 release) and
-# ratio, measured cycles. The growing code starts 6% above the trip, so its run asks
-# AMPHI to rise; at 4% the slow corner's comparator switched only in the last cycles.
+# ratio, measured cycles. The growing code starts 10% above the trip, so its run asks
+# AMPHI to rise. At 6% the slow corner's comparator, on the extracted detector,
+# switched only 0.3 us before the end of the run.
 # The code below the result is read at the trip for its margin. It may settle inside
 # the hysteresis band, where the search lifts it, so a short third run starts it 6%
 # below the release and asks AMPHI for a definite low.
-RUNS = (("grow_margin_ohm", 1, 0, 1.06, preload.MEASURE_CYCLES),
+RUNS = (("grow_margin_ohm", 1, 0, 1.10, preload.MEASURE_CYCLES),
         ("decay_margin_ohm", -1, 0, 1.0, preload.MEASURE_CYCLES),
         (None, -1, 1, 0.94, 40))
 LEVELS = {True: "high", False: "low", None: "toggling"}
