@@ -296,10 +296,12 @@ model, logic and sign-off configurations were read again.
      - The whole-circuit run of the code below the result started at the trip and
        ended inside the hysteresis band, so a detector that never released passed
        main_detector.
-     - That run starts at 0.94 of the release, and the row needs a definite low in
-       one run as well as a definite high in the other. The decay margin is then read
-       below the release, where the search needs that code to fail.
-     - osc at every corner (main_detector, main_decay); tests/test_osc.py.
+     - A third, short run starts the code below the result at 0.94 of the release,
+       and the row needs a definite low there as well as a definite high in the
+       growing run, which now starts 10 % above the trip. The decay margin is still
+       read at the trip, because the code below the result may settle inside the
+       hysteresis band, where the search lifts it.
+     - osc at every corner (main_detector); tests/test_osc.py.
    * - FR4
      - medium
      - The clamp bench's drive reached 0.335 V of base amplitude, below the steady
