@@ -119,12 +119,42 @@ table gave 94.63 mV, the settled pair 99.72 mV (98.52 mV with 80 cycles) and a t
 with every step settled for 150 cycles 100.18 mV. The pair costs about as much as
 two partial tables.
 
-The search's sequence still runs on the 20-cycle tables, so the floor (the lowest
-amplitude between the first trip and done) and the choice of code are taken with
--Re{Zc1} about 3 ohm low, which lets a trial decay a little faster than it would.
-The start-up bench's Rneg(A) reads low for the same reason, so its time reads long.
-The main bench's whole-circuit runs do not use the tables' -Re{Zc1}, only their
-amplitude against drive current, which settling does not move.
+The search's sequence runs on the 20-cycle tables, corrected where it matters. A
+code whose 20-cycle steady amplitude lies between 0.8 of the release and 1.25 times
+the trip has its two bracketing steps measured again with 120 settling cycles, and
+the mean difference (2.2 ohm for codes 6 and 7 at slow) is added to its whole table.
+Without it, the search at slow kept code 7 while code 6 settles near 88 mV, above the
+87.0 mV trip, and the main bench's code below the result then held the trip
+amplitude. Codes further from the levels keep their 20-cycle tables, so the floor
+and the relaxation of distant trials are taken with -Re{Zc1} about 3 ohm low. The
+start-up bench's Rneg(A) reads low for the same reason, so its time reads long. The
+main bench's whole-circuit runs use the tables only for the drive current of an
+amplitude, which settling does not move.
+
+Drawn resistor segments
+-----------------------
+
+The drawn cells build long rhigh resistors from straight segments joined on metal
+(the detector's 4.5 Mohm input resistors from ten, the squarer's bias resistor from
+twenty). Extracted, each segment is a kit rhigh instance of its own, and the
+extracted detector made the trip bench 3.7 times slower than its schematic. The
+merge step (layout/merge_parallel.py) now joins each chain of segments of one width
+and bulk, whose inner nets touch nothing but the two segments and capacitors, into
+one rhigh of the chain's total length, and moves each inner net's capacitance to the
+nearer end. The wakeup bench at tt, with all four cells extracted, then took 51 s in
+place of 74 s, and its figures moved by under 0.1 us (settle_us 17.50 against 17.52).
+The joined resistor leaves out the heads of the inner segment ends, about 0.1 % of
+the detector's input resistors.
+
+Main bench runs
+---------------
+
+The growing code starts 10 % above the trip, and the code below the result at the
+trip, where its margin is read. A third run of 40 measured cycles starts the code
+below the result at 0.94 of the release and asks AMPHI for a definite low, because
+that code may settle inside the hysteresis band. At slow, on the extracted detector,
+AMPHI rose 11.8 us into a growing run that started 6 % above the trip, 0.3 us before
+its end, which the bench's last-ten-cycles reading counts as toggling.
 
 Operating point of one mismatch sample at fast
 ----------------------------------------------
