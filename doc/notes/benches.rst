@@ -137,14 +137,15 @@ Drawn resistor segments
 The drawn cells build long rhigh resistors from straight segments joined on metal
 (the detector's 4.5 Mohm input resistors from ten, the squarer's bias resistor from
 twenty). Extracted, each segment is a kit rhigh instance of its own, and the
-extracted detector made the trip bench 3.7 times slower than its schematic. The
-merge step (layout/merge_parallel.py) now joins each chain of segments of one width
-and bulk, whose inner nets touch nothing but the two segments and capacitors, into
-one rhigh of the chain's total length, and moves each inner net's capacitance to the
-nearer end. The wakeup bench at tt, with all four cells extracted, then took 51 s in
-place of 74 s, and its figures moved by under 0.1 us (settle_us 17.50 against 17.52).
-The joined resistor leaves out the heads of the inner segment ends, about 0.1 % of
-the detector's input resistors.
+extracted detector made the trip bench 3.7 times slower than its schematic.
+
+Joining each chain of segments into one rhigh of the chain's total length, with each
+inner net's capacitance moved to the nearer end, was tried and dropped. The wakeup
+bench at tt took 51 s in place of 74 s, but the detector's trip at slow moved from
+87.0 to 96.0 mV. The joined kit resistor puts the body capacitance of the whole
+chain at its ends, where the segments keep most of it behind their own resistance,
+and the detector's base is that sensitive to its load. The segments therefore stay
+as drawn.
 
 Main bench runs
 ---------------
