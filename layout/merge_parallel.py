@@ -1,4 +1,4 @@
-"""Parallel device and series resistor merge of an extracted netlist"""
+"""Parallel device merge of an extracted netlist"""
 
 import argparse
 import re
@@ -94,116 +94,6 @@ def merge(lines):
     return text, merged, dropped
 
 
-RESISTORS = ("rhigh", "rppd", "rsil")
-
-
-def merge_series(lines):
-    """Lines with chains of drawn resistor segments joined into one resistor each.
-
-    A segment chain is joined where an inner net touches exactly two resistors of the
-    same model, width and bulk and nothing else but capacitors, and is no port. The
-    joined resistor keeps the chain's total length. Each inner net's capacitors move
-    to the nearer end of the chain, half to each end from a middle net. Returns the
-    lines and the number of segments joined.
-    """
-    ports = set()
-    resistors, others = {}, {}
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            ports.update(fields[2:])
-        elif fields[0][:1] in "xX" and len(fields) >= 5 and fields[4] in RESISTORS:
-            parameters = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
-            if set(parameters) - {"l", "w"} or not {"l", "w"} <= set(parameters):
-                raise NetlistError("resistor with other parameters: %s" % line.strip())
-            resistors[index] = (fields[0], fields[1], fields[2], fields[3], fields[4], parameters)
-        elif fields[0][:1] in "cC":
-            continue
-        elif fields[0][:1] in "xXmMqQrRdD":
-            for node in fields[1:]:
-                if "=" in node:
-                    break
-                others[node] = others.get(node, 0) + 1
-    touching = {}
-    for index, (_, a, b, _, _, _) in resistors.items():
-        for node in (a, b):
-            touching.setdefault(node, []).append(index)
-
-    def inner(node):
-        found = touching.get(node, [])
-        if node in ports or others.get(node) or len(found) != 2:
-            return False
-        first, second = (resistors[i] for i in found)
-        return (first[3:5] == second[3:5]
-                and number(first[5]["w"]) == number(second[5]["w"]))
-
-    # walk each chain from an end
-    seen, chains = set(), []
-    for index in resistors:
-        if index in seen:
-            continue
-        _, a, b, _, _, _ = resistors[index]
-        if inner(a) and inner(b):
-            continue
-        start = b if inner(b) else a
-        chain, nets, node, current = [index], [], start, index
-        seen.add(index)
-        end_a = a if start == b else b
-        while inner(node):
-            nets.append(node)
-            current = next(i for i in touching[node] if i != current)
-            chain.append(current)
-            seen.add(current)
-            _, ca, cb, _, _, _ = resistors[current]
-            node = cb if ca == node else ca
-        if len(chain) > 1:
-            chains.append((chain, end_a, node, nets))
-
-    if not chains:
-        return list(lines), 0
-    dropped, moved, joined = set(), {}, 0
-    replaced = {}
-    for chain, end_a, end_b, nets in chains:
-        name, _, _, bulk, model, parameters = resistors[chain[0]]
-        length = sum(number(resistors[i][5]["l"]) for i in chain)
-        replaced[chain[0]] = "%s %s %s %s %s l=%.6gu w=%s" % (
-            name, end_a, end_b, bulk, model, 1e6 * length, parameters["w"])
-        dropped.update(chain[1:])
-        joined += len(chain) - 1
-        count = len(nets)
-        for position, net in enumerate(nets):
-            middle = (count - 1) / 2.0
-            if position < middle:
-                moved[net] = [(end_a, 1.0)]
-            elif position > middle:
-                moved[net] = [(end_b, 1.0)]
-            else:
-                moved[net] = [(end_a, 0.5), (end_b, 0.5)]
-
-    output = []
-    for index, line in enumerate(lines):
-        if index in dropped:
-            continue
-        if index in replaced:
-            output.append(replaced[index])
-            continue
-        fields = line.split()
-        if fields and fields[0][:1] in "cC" and len(fields) >= 4 and (
-                fields[1] in moved or fields[2] in moved):
-            value = number(fields[3])
-            for share_a, node_a in [(s, n) for n, s in moved.get(fields[1], [(fields[1], 1.0)])]:
-                for share_b, node_b in [(s, n) for n, s in moved.get(fields[2], [(fields[2], 1.0)])]:
-                    if node_a == node_b:
-                        continue
-                    output.append("%s_%s_%s %s %s %.6g" % (fields[0], node_a, node_b, node_a, node_b,
-                                                          value * share_a * share_b))
-            continue
-        output.append(line.rstrip("\n"))
-    return output, joined
-
-
 CARRIED = ("selft",)
 
 
@@ -253,7 +143,6 @@ def main(argv=None):
         return 2
     try:
         text, merged, dropped = merge(lines)
-        text, joined = merge_series(text)
     except NetlistError as error:
         print("merge_parallel: %s" % error)
         return 2
@@ -266,8 +155,8 @@ def main(argv=None):
         print("merge_parallel: %d devices take a model switch from %s" % (carried, schematic))
     header = "* generated by layout/merge_parallel.py from %s\n" % source.name
     Path(args.target).write_text(header + "\n".join(text) + "\n")
-    print("merge_parallel: %d fingers merged, %d resistor segments joined, %d shorted capacitors"
-          " dropped, wrote %s" % (merged, joined, dropped, args.target))
+    print("merge_parallel: %d fingers merged, %d shorted capacitors dropped, wrote %s"
+          % (merged, dropped, args.target))
     return 0
 
 
