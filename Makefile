@@ -58,8 +58,13 @@ build/extracted/%.spice: build/gds/%.gds ip/%.spice layout/extract.toml
 	rm -f $@
 	signoff extract layout/extract.toml $*
 
+# The detector's couplings under 0.5 fF are split to ground: left in place, some
+# of them stalled the clamp bench at slow, where the base swings 0.43 V.
+GROUND_xtal_detector := 5e-16
+
 build/extracted/%_merged.spice: build/extracted/%.spice
-	$(PYTHON) layout/merge_parallel.py $< $@ --schematic ip/$*.spice
+	$(PYTHON) layout/merge_parallel.py $< $@ --schematic ip/$*.spice \
+		$(if $(GROUND_$*),--ground-below $(GROUND_$*))
 
 # Measure the latch-up tie distance and the wide-metal spacing on every drawn cell
 rules: $(GDS)

@@ -94,6 +94,25 @@ def merge(lines):
     return text, merged, dropped
 
 
+def ground_couplings(lines, limit, ground="VSS"):
+    """Lines with every capacitor under limit between two nets other than ground split
+    into one capacitor of the same value from each net to ground.
+
+    Returns the lines and the number of capacitors split.
+    """
+    output, split = [], 0
+    for line in lines:
+        fields = line.split()
+        if (fields and fields[0][:1] in "cC" and len(fields) >= 4
+                and ground not in fields[1:3] and number(fields[3]) < limit):
+            for side, node in (("a", fields[1]), ("b", fields[2])):
+                output.append("%s%s %s %s %s" % (fields[0], side, node, ground, fields[3]))
+            split += 1
+            continue
+        output.append(line)
+    return output, split
+
+
 CARRIED = ("selft",)
 
 
@@ -132,6 +151,8 @@ def main(argv=None):
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--schematic", help="take model switches from this schematic")
+    parser.add_argument("--ground-below", type=float, metavar="FARAD",
+                        help="split coupling capacitors under this value to ground")
     args = parser.parse_args(argv)
     source = Path(args.source)
     if not source.exists():
@@ -146,6 +167,10 @@ def main(argv=None):
     except NetlistError as error:
         print("merge_parallel: %s" % error)
         return 2
+    if args.ground_below:
+        text, split = ground_couplings(text, args.ground_below)
+        print("merge_parallel: %d coupling capacitors under %g F split to ground"
+              % (split, args.ground_below))
     if args.schematic:
         schematic = Path(args.schematic)
         if not schematic.exists():

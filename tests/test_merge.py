@@ -68,3 +68,17 @@ def test_model_switches_come_from_the_schematic():
     assert carried == 1
     assert lines[0].endswith("selft=0")
     assert lines[1:] == extracted[1:]
+
+
+def test_small_couplings_split_to_ground_and_large_ones_stay():
+    lines = ["Cw0 A B 2e-16", "Cw1 A B 6e-16", "Cw2 A VSS 1e-16", "X1 A G B VSS rhigh l=1u w=1u"]
+    text, split = merge_parallel.ground_couplings(lines, 5e-16)
+    assert split == 1
+    assert "Cw0a A VSS 2e-16" in text and "Cw0b B VSS 2e-16" in text
+    assert "Cw1 A B 6e-16" in text and "Cw2 A VSS 1e-16" in text
+    assert text[-1] == lines[-1]
+
+
+def test_a_garbled_capacitor_value_fails_the_split():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.ground_couplings(["Cw0 A B two"], 5e-16)
