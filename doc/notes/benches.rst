@@ -147,6 +147,19 @@ chain at its ends, where the segments keep most of it behind their own resistanc
 and the detector's base is that sensitive to its load. The segments therefore stay
 as drawn.
 
+Detector couplings
+------------------
+
+In the first CI run with all four cells extracted, the clamp bench at slow did not
+finish within signoff's 30 minutes, where it had taken 7 minutes with the schematic
+detector. Run to 10 us in pieces, it spent minutes on each microsecond of the drive,
+while the 0.43 V swing at the base reached the detector. With the detector as its
+schematic, or with the extracted detector's 414 couplings under 0.5 fF split into a
+capacitor of the same value from each net to ground, the same 10 us took under five
+minutes. The merge step now splits those couplings for the detector alone
+(``--ground-below 5e-16`` in the Makefile). Every net keeps at least its extracted
+capacitance. Which coupling stalls the integrator was not found.
+
 Main bench runs
 ---------------
 
