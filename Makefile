@@ -58,9 +58,13 @@ build/extracted/%.spice: build/gds/%.gds ip/%.spice layout/extract.toml
 	rm -f $@
 	signoff extract layout/extract.toml $*
 
-# The detector's couplings under 0.5 fF are split to ground: left in place, some
-# of them stalled the clamp bench at slow, where the base swings 0.43 V.
+# Couplings under 0.5 fF are split to ground in the detector, the DAC and the
+# squarer. Left in place, some of the detector's stalled the clamp bench at slow,
+# where the base swings 0.43 V, and they slowed every whole-oscillator bench. The
+# core keeps its own, which set C1, C2 and C3.
 GROUND_xtal_detector := 5e-16
+GROUND_xtal_dac := 5e-16
+GROUND_xtal_squarer := 5e-16
 
 build/extracted/%_merged.spice: build/extracted/%.spice
 	$(PYTHON) layout/merge_parallel.py $< $@ --schematic ip/$*.spice \

@@ -156,9 +156,17 @@ detector. Run to 10 us in pieces, it spent minutes on each microsecond of the dr
 while the 0.43 V swing at the base reached the detector. With the detector as its
 schematic, or with the extracted detector's 414 couplings under 0.5 fF split into a
 capacitor of the same value from each net to ground, the same 10 us took under five
-minutes. The merge step now splits those couplings for the detector alone
-(``--ground-below 5e-16`` in the Makefile). Every net keeps at least its extracted
-capacitance. Which coupling stalls the integrator was not found.
+minutes. The merge step now splits those couplings for the detector, the DAC and the
+squarer (``--ground-below 5e-16`` in the Makefile), while the core keeps its own,
+which set C1, C2 and C3. Every net keeps at least its extracted capacitance. Which
+coupling stalls the integrator was not found.
+
+With the split, the trip bench's 30 mismatch samples took 10.5 CPU-minutes in place
+of 34 and gave 82.9 to 88.73 mV trip and 78.6 to 84.89 mV release, against 82.83 to
+88.69 and 78.61 to 84.87 mV before. The wakeup bench at tt took 46 s in place of
+74 s with settle_us 17.48 against 17.52 us, and the duty bench at tt and the DAC's
+own row at three corners kept their figures to the printed digits or within
+0.3 % of duty.
 
 Main bench runs
 ---------------
