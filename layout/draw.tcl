@@ -91,3 +91,22 @@ proc tie {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     rect psc $x1 $y1 $x2 $y2
 }
+
+# Substrate-tie ring around everything drawn so far, margin um outside it (bottom
+# below); returns the ring's outer box
+proc substrate_ring {margin {bottom {}}} {
+    if {$bottom eq {}} {
+        set bottom $margin
+    }
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set bx1 [expr {$bx1 - $margin}]
+    set by1 [expr {$by1 - $bottom}]
+    set bx2 [expr {$bx2 + $margin}]
+    set by2 [expr {$by2 + $margin}]
+    tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
+    tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
+    tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
+    tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
+    return [list $bx1 $by1 $bx2 $by2]
+}

@@ -275,16 +275,7 @@ foreach side {L R} {
 draw_trunks
 
 # Substrate ring, joined to VSS on its north side
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set bx1 [expr {$bx1 - 3.0}]
-set by1 [expr {$by1 - 3.0}]
-set bx2 [expr {$bx2 + 3.0}]
-set by2 [expr {$by2 + 3.0}]
-tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
-tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
-tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
-tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
+lassign [substrate_ring 3.0] bx1 by1 bx2 by2
 foreach side {L R} {
     set x $trunk(VSS,$side)
     set top [lindex [lsort -real $reach(VSS,$side)] end]

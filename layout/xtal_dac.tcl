@@ -381,16 +381,7 @@ foreach net [array names reach] {
 }
 
 # Substrate ring, joined to the VSS bus on its south side
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set bx1 [expr {$bx1 - 3.0}]
-set by1 [expr {$by1 - 3.0}]
-set bx2 [expr {$bx2 + 3.0}]
-set by2 [expr {$by2 + 3.0}]
-tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
-tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
-tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
-tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
+lassign [substrate_ring 3.0] bx1 by1 bx2 by2
 set xb $bus(VSS)
 set ylow [lindex [lsort -real $reach(VSS)] 0]
 vwire metal3 $xb [expr {$by1 + 1.15}] $ylow 0.3

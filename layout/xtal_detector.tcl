@@ -448,16 +448,7 @@ set ports {IDET ENA AMPHI VDDA VDDD VSS}
 array set reach [draw_routing $ports]
 
 # Substrate ring, joined to the VSS trunk at its south side
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set bx1 [expr {$bx1 - 3.0}]
-set by1 [expr {$by1 - 6.0}]
-set bx2 [expr {$bx2 + 3.0}]
-set by2 [expr {$by2 + 3.0}]
-tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
-tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
-tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
-tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
+lassign [substrate_ring 3.0 6.0] bx1 by1 bx2 by2
 set xv $trunk(VSS)
 set ystep [expr {$by1 + 0.5 + 2.2}]
 set ylowest [lindex [lsort -real $reach(VSS)] 0]

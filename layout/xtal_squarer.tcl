@@ -245,17 +245,7 @@ hline metal2 $xr $x_res_end $y_vrep 0.3
 vline metal2 $x_res_end $y_top $y_vrep 0.3
 
 # Draw the substrate ring, joined to the VSS rail at both ends
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-set margin 2.0
-set bx1 [expr {$bx1 - $margin}]
-set by1 [expr {$by1 - $margin}]
-set bx2 [expr {$bx2 + $margin}]
-set by2 [expr {$by2 + $margin}]
-tie $bx1 $by1 [expr {$bx1 + 1.0}] $by2
-tie [expr {$bx2 - 1.0}] $by1 $bx2 $by2
-tie $bx1 $by1 $bx2 [expr {$by1 + 1.0}]
-tie $bx1 [expr {$by2 - 1.0}] $bx2 $by2
+lassign [substrate_ring 2.0] bx1 by1 bx2 by2
 hwire metal1 [expr {$bx1 + 0.5}] [expr {$bx2 - 0.5}] $y_vss 0.5
 
 # Label the ports
