@@ -54,6 +54,11 @@ Bkick arm_kick xout V = {2 * 8.801416m * arm_ma * 1m / 0.41667u} * sin(150796447
 * 0.8 ns steps: at 0.9 and 1 ns trap stopped on the core npn at the fast corner,
 * where the collector falls into saturation at each crest of the base
 .options method=trap
+
+* With every cell extracted, the operating point at tt and code 31 failed through
+* gmin and source stepping. More Newton steps and 1 Tohm from every node to ground,
+* as in the command benches' decks, solve it.
+.options itl1=500 rshunt=1e12
 .control
 save v(xout) v(xin) i(vsense)
 + v(xosc.xcore.xbank1_plate0) v(xosc.xcore.xbank1_plate1) v(xosc.xcore.xbank1_plate2)
