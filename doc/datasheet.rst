@@ -437,8 +437,9 @@ Trim residual
 
 The production trim takes the code from one fixed table for every part. Applied to
 10 mismatch samples at each corner, each with a crystal at -30, 0 and +30 ppm from
-nominal, it leaves the errors below (model on extracted capacitance, ``make trim`` at commit
-83b85d0, outside CI).
+nominal, it leaves the errors below (model on extracted capacitance, ``make trim``
+at commit 9267129, outside CI). The crystal is ordered for code 32's load, so code 32
+lands on 24 MHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -449,25 +450,22 @@ nominal, it leaves the errors below (model on extracted capacitance, ``make trim
      - Crystal 0 ppm
      - Crystal +30 ppm
    * - tt
-     - +18.8 to +19.0 ppm
-     - +0.920 ppm (sample 6)
-     - -0.426 ppm (sample 2)
-     - -0.305 ppm (sample 2)
+     - -0.2 to 0.0 ppm
+     - -0.386 ppm (sample 1)
+     - -0.184 ppm (sample 3)
+     - -0.137 ppm (sample 1)
    * - slow
-     - +5.8 to +6.0 ppm
-     - -0.212 ppm (sample 5)
-     - -0.631 ppm (sample 5)
-     - -0.392 ppm (sample 5)
+     - -13.2 to -13.0 ppm
+     - +1.809 ppm (sample 10)
+     - +1.592 ppm (sample 5)
+     - -0.801 ppm (sample 1)
    * - fast
-     - +32.8 to +33.0 ppm
-     - +0.964 ppm (sample 10)
-     - +1.984 ppm (sample 1)
-     - +10.648 ppm (sample 10), code 63, out of range
+     - +13.8 to +14.0 ppm
+     - -0.199 ppm (sample 3)
+     - +0.552 ppm (sample 6)
+     - +0.798 ppm (sample 6)
 
-At tt and slow every part ends within 1 ppm. At fast a crystal 30 ppm high is
-beyond the trim range: code 32 is already 33 ppm high there with a nominal crystal,
-and the part ends at code 63 with +10.6 ppm left. The range about 24 MHz is off
-centre at every corner, since code 32 is 18.8 ppm high at tt.
+Every part ends within 2 ppm of 24 MHz.
 
 Open items
 ----------
@@ -475,17 +473,20 @@ Open items
 Every locked row is met in the CI run above. The following is not met, not built or
 not run:
 
-- At the crossings of the operating ranges (``make crossings``, outside CI), the
-  nominal detector trip reaches 93.26 mV with fast transistors against slow
-  passives, and its release falls to 76.13 mV with slow transistors against fast
-  passives, outside 77 to 93 mV.
-- The DAC, detector and squarer are not drawn, and their rows are on schematics.
-- The trim range is off centre, so a crystal 30 ppm high cannot be trimmed to
-  within 10 ppm at fast (no row of the specification covers it).
-- The large-signal Zc1 tables settle each drive step for 20 cycles against a bias
-  time constant of about 45 cycles, so the steady amplitudes above (the searched
-  amplitude, the floor and the model bench's transistor figures) read 4 to 7 % low.
-  The start-up time reads long for the same reason.
+- The top cell that places the four drawn cells is not drawn. The routes between
+  the cells are estimated wire loads in ip/xtal_osc.spice, and the area below adds
+  the cells without the routes.
+- CI takes more than the 180 CPU-minutes that its budget allows (see the bench
+  notes), mostly in the whole-oscillator benches on the extracted cells.
+- In the detector, the DAC and the squarer, couplings under 0.5 fF are split to
+  ground before simulation, because some of the detector's stalled the clamp bench
+  at slow. Which one does it has not been found.
+- The search's sequence runs on Zc1 tables whose drive steps settle for 20 cycles
+  against a bias time constant of about 45, corrected only for codes near the
+  detector's levels. The floor and the start-up time therefore read slightly low and
+  long.
+- The crossings (``make crossings``) were last run at commit 9267129, before the
+  small couplings were split, and all passed.
 - The phase noise is an estimate without flicker noise.
 - The trim table is taken at bias code 8 only, and how much the relative pulling
   moves with the bias code has not been run.
