@@ -67,7 +67,7 @@ Wake search
 
 At full scale the circuit's negative resistance is far above the crystal's motional
 resistance, so the oscillation grows from noise and reaches 70 mV of base amplitude
-within 0.602 ms at the worst corner. The search logic ignores AMPHI for 100 us after
+within 0.606 ms at the worst corner. The search logic ignores AMPHI for 100 us after
 EN rises and then waits for it. Once the detector trips, the logic runs a
 successive-approximation search for the smallest bias code whose steady amplitude
 stays above the detector's threshold (77 to 93 mV). Each trial is held for a number
@@ -78,7 +78,7 @@ and the last passing code is then restored for one wait, whatever AMPHI does, so
 0 is never applied. After the search the result is held once more and stepped up one
 code a wait while AMPHI is low, and done is asserted. The search is done about 15 ms after
 the first trip with a 60 ohm crystal. CLKOUT is usable from the first trip on,
-because the base amplitude stays above 70 mV throughout the search (80.6 mV at
+because the base amplitude stays above 70 mV throughout the search (82.5 mV at
 worst).
 
 Tracking
@@ -98,8 +98,8 @@ Trim code
 The trim code sets the load capacitance and is static. You set it once per part on
 the production tester from a count of CLKOUT at code 32, as described in the
 production trim guide. A higher code gives a lower frequency. Over the corners and
-mismatch samples the range is at least +78.7 and -52.4 ppm about code 32, in steps
-of 1.079 to 3.548 ppm.
+mismatch samples the range is at least +78.15 and -52.1 ppm about code 32, in steps
+of 1.067 to 3.536 ppm.
 
 Crystal and board
 -----------------
@@ -127,246 +127,223 @@ The corners are tt (3.3 V, 1.2 V, 27 C, typical), slow (ss, 3.0 V, 1.08 V, -40 C
 worst-case passives and HBT, IBIAS 7.768 uA) and fast (ff, 3.6 V, 1.32 V, 105 C,
 best-case passives and HBT, IBIAS 12.599 uA). Each figure is the worst over the
 three corners, and over 10 fixed-seed mismatch samples a corner where the row has
-them. Every figure comes from the full sign-off of the CI run of 2026-12-25 on
-commit 4b6601d (``bash .ci/run`` on a clean clone with an empty HOME, ``signoff
-run`` on both configurations), which ended in SIGNOFF PASS for both. In that run the
-core is its extracted layout and the DAC, detector and squarer are schematics.
+them. Every figure comes from the full sign-off of the CI rehearsal of 2026-12-26 on
+commit c4e0565 (``bash .ci/run`` on a clean clone with an empty HOME, ``signoff
+run`` on every configuration in signoff/). In that run the core, the DAC, the
+detector and the squarer are their extracted layouts (Magic's extraction with
+parallel fingers merged), joined by the estimated routes of ip/xtal_osc.spice.
 signoff's own table labels the rows "met on the schematic", although the run's
-netlist holds the extracted core. A source of model means the project's Python model fed
-by transistor figures from the same run. The logic rows come from Icarus and from
-the stock flow, which are judged at one corner.
+netlist holds the extracted cells. A source of model means the project's Python
+model fed by transistor figures from the same run. The logic rows come from Icarus
+and from the stock flow, which are judged at one corner.
 
-The rows below are the specification's, from the whole-oscillator configuration.
+The rows below are the specification's and the project's own, from the
+whole-oscillator configuration. Each figure is the worst, with the range over the
+corners and samples after it.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst (corner)
+     - Worst (corner); range
      - Source
      - Status
    * - -Re{Zc} at full bias, trim code 0
      - at least 300 ohm
-     - 414.9 ohm (fast)
-     - extracted core
+     - 416.02 ohm (fast); 416.02 to 455.78
+     - extracted cells
      - met
    * - -Re{Zc} at full bias, trim code 63
      - at least 300 ohm
-     - 396.0 ohm (slow)
-     - extracted core
+     - 394.047 ohm (slow); 394.05 to 457.48
+     - extracted cells
      - met
-   * - Zc locus against its semicircle
+   * - Zc locus against the C1, C2, C3 semicircle
      - at most 10 %
-     - 3.83 % (fast)
-     - extracted core
+     - 4.176 % (fast); 3.212 to 4.176
+     - extracted cells
      - met
    * - Steady base amplitude after the search
      - 70 to 150 mV
-     - 88.9 mV (slow) to 95.0 mV (tt)
-     - model on extracted-core Zc1
+     - 87.52 mV (slow); 87.52 to 113.4
+     - model on extracted Zc1
      - met
-   * - Collector peak through enable, disable and full-bias drive
+   * - Collector peak through enable, disable, re-enable and full-bias drive
      - below 1.5 V
-     - 1.234 V (slow)
-     - extracted core
+     - 1.247301 V (slow); 1.127 to 1.2473
+     - extracted cells
      - met
-   * - Pulling at code 63 against code 32
+   * - Pulling at code 63 against mid code, 10 samples
      - at most -50 ppm
-     - -52.4 ppm (fast)
+     - -52.1 ppm (fast, sample 3); -54.68 to -52.1
      - model on extracted capacitance
      - met
-   * - Pulling at code 0 against code 32
+   * - Pulling at code 0 against mid code, 10 samples
      - at least +50 ppm
-     - +78.7 ppm (fast)
+     - 78.15 ppm (fast, sample 8); 78.15 to 86.41
      - model on extracted capacitance
      - met
-   * - Largest step between adjacent codes
+   * - Largest pulling step, 10 samples
      - at most 4 ppm
-     - 3.548 ppm (slow)
+     - 3.536 ppm (slow, sample 10); 3.453 to 3.536
      - model on extracted capacitance
      - met
-   * - Smallest step between adjacent codes (monotonic)
+   * - Smallest pulling step, 10 samples
      - at least 0
-     - 1.079 ppm (fast)
+     - 1.067 ppm (fast, sample 1); 1.067 to 1.198
      - model on extracted capacitance
      - met
    * - CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV
      - 45 to 55 %
-     - 49.04 % (fast, 70 mV)
-     - extracted core
+     - 49.4635 % (fast, 70); 49.464 to 49.923
+     - extracted cells
      - met
    * - Enable to 70 mV from a 1 uV seed
-     - at most 2 ms
-     - 0.602 ms (slow)
-     - model on extracted-core Zc1
+     - at most 2 ms (stretch 1 ms)
+     - 0.6059 ms (slow); 0.5389 to 0.6059
+     - model on extracted Zc1
      - met
-   * - Start-up, stretch goal
-     - at most 1 ms
-     - 0.602 ms (slow)
-     - model on extracted-core Zc1
-     - met
-   * - Power at code 32 after the search, tt only
+   * - Power at mid code after the search
      - at most 0.6 mW
-     - 0.181 mW (tt)
-     - extracted core
+     - 0.1807 mW (tt)
+     - extracted cells
      - met
-   * - Model steady amplitude against the transistors
-     - at most 15 %
-     - 4.365 % (fast)
-     - model against extracted-core Zc1
-     - met
-   * - Closed-loop margin one code above the result, tt only
+   * - Closed-loop margin one code above the search result
      - at least 0 ohm
-     - +13.86 ohm (tt)
-     - extracted core
+     - 3.54 ohm (slow); 3.54 to 19.92
+     - extracted cells
      - met
-   * - Closed-loop margin one code below the result, tt only
+   * - Closed-loop margin one code below the search result
      - at least 0 ohm
-     - +5.19 ohm (tt)
-     - extracted core
+     - 3.822 ohm (fast); 3.822 to 12.62
+     - extracted cells
      - met
-   * - CLKOUT edges per crystal period, tt only
-     - exactly 1
-     - 1 (tt)
-     - extracted core
-     - met
-   * - Closed-loop margin one code above the result
-     - at least 0 ohm
-     - +9.53 ohm (slow)
-     - extracted core
-     - met
-   * - Closed-loop margin one code below the result
-     - at least 0 ohm
-     - +5.19 ohm (tt)
-     - extracted core
-     - met
-   * - CLKOUT edges per crystal period
-     - exactly 1
+   * - CLKOUT edges per crystal period in the whole-circuit run
      - 1
-     - extracted core
+     - 1 (tt); 1 to 1
+     - extracted cells
      - met
-   * - Phase margin of the collector-to-base bias loop
+   * - AMPHI high above the trip and low below the release in the whole-circuit runs
+     - 1
+     - 1 (tt); 1 to 1
+     - extracted cells
+     - met
+   * - Bias loop phase margin
      - at least 45 deg
-     - 91.1 deg (fast)
-     - extracted core
+     - 91.2651 deg (fast); 91.265 to 91.508
+     - extracted cells
      - met
    * - Enable to settled self-biased nodes
      - at most 100 us
-     - 26.7 us (slow)
-     - extracted core
+     - 27.3449 us (slow); 10.581 to 27.345
+     - extracted cells
      - met
-   * - Search logic self-checking bench, failures
+   * - AMPHI through enable, arm open
+     - at most 0.5 V
+     - 5.421012e-06 V (slow); 4.5554e-06 to 5.421e-06
+     - extracted cells
+     - met
+   * - Highest off plate of both banks through enable and full-bias drive
+     - at most 1.32 V
+     - 0.942327 V (fast); 0.60664 to 0.94233
+     - extracted cells
+     - met
+   * - Arm current before the disable over its value 3 us earlier
+     - at most 1
+     - 0.966263 (slow); 0.9342 to 0.96626
+     - extracted cells
+     - met
+   * - Highest off plate of one bank through enable, 10 samples at fast
+     - at most 1.32 V
+     - 0.90451 V (fast, sample 3); 0.62339 to 0.90451
+     - schematic bank
+     - met
+   * - Detector trip, 10 samples a corner
+     - 77 to 93 mV
+     - 88.73 mV (tt, sample 3); 82.9 to 88.73
+     - extracted detector
+     - met
+   * - Detector release, 10 samples a corner
+     - 77 to 93 mV
+     - 78.6 mV (fast, sample 5); 78.6 to 84.89
+     - extracted detector
+     - met
+   * - Lowest amplitude between first trip and done
+     - at least 70 mV
+     - 82.5 mV (fast); 82.5 to 84.19
+     - model on extracted Zc1
+     - met
+   * - Base amplitude the duty bench applied, over the one asked
+     - 0.97 to 1.03
+     - 0.995836 (fast, 70); 0.99584 to 0.9965
+     - extracted cells
+     - met
+   * - 20 ohm crystal at codes 16 and 31: collector
+     - below 1.5 V
+     - 1.076161 V (slow, code 31); 0.8659 to 1.0762
+     - extracted cells
+     - met
+   * - 20 ohm crystal at codes 16 and 31: highest off plate
+     - at most 1.32 V
+     - 1.21072 V (slow, code 31); 0.82523 to 1.2107
+     - extracted cells
+     - met
+   * - Model steady amplitude against transistors
+     - at most 15 %
+     - 5.042 % (fast); 3.041 to 5.042
+     - model against extracted Zc1
+     - met
+   * - Search logic bench, failed checks
      - 0
-     - 0
+     - 0 (tt)
      - RTL in Icarus against the model
      - met
-   * - Search logic reset test in Icarus, unknown outputs
+   * - Search logic reset test, unknown outputs
      - 0
-     - 0
+     - 0 (tt)
      - RTL in Icarus
      - met
    * - Search logic flow, routing and DRC violations
      - 0
-     - 0
-     - stock OpenROAD flow
-     - met
-   * - Search logic setup slack, slow Liberty, 5 % derate, 32 MHz
-     - at least 0 ns
-     - 20.587 ns
-     - stock OpenROAD flow
-     - met
-   * - Search logic hold slack, slow Liberty, 5 % derate
-     - at least 0 ns
-     - 0.583 ns
-     - stock OpenROAD flow
-     - met
-   * - Search logic setup slack, fast Liberty, 5 % derate, 32 MHz
-     - at least 0 ns
-     - 23.083 ns
-     - stock OpenROAD flow
-     - met
-   * - Search logic hold slack, fast Liberty, 5 % derate
-     - at least 0 ns
-     - 0.086 ns
+     - 0 (tt)
      - stock OpenROAD flow
      - met
 
-The drawn core's own configuration holds the core alone to the first two rows. Its
-extracted netlist gives at least 398.5 ohm at trim codes 0 and 63 in the same run,
-with zero DRC errors and an LVS match.
+   * - Search logic setup slack at 32 MHz, 5 % derate, slow / fast Liberty
+     - at least 0 ns
+     - 20.587 / 23.083 ns
+     - stock OpenROAD flow
+     - met
+   * - Search logic hold slack, 5 % derate, slow / fast Liberty
+     - at least 0 ns
+     - 0.583 / 0.086 ns
+     - stock OpenROAD flow
+     - met
 
-The project adds rows of its own, from the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst (corner)
-     - Source
-     - Status
-   * - Detector trip, 10 samples a corner
-     - 77 to 93 mV
-     - 81.97 to 91.42 mV
-     - schematic detector
-     - met
-   * - Detector release, 10 samples a corner
-     - 77 to 93 mV
-     - 78.52 to 88.23 mV
-     - schematic detector
-     - met
-   * - Lowest amplitude between the first trip and done
-     - at least 70 mV
-     - 80.63 mV (fast)
-     - model on extracted-core Zc1
-     - met
-   * - AMPHI through enable, motional arm open
-     - at most 0.5 V
-     - 9.0 uV (slow)
-     - extracted core
-     - met
-   * - AMPHI agrees with the amplitude in the whole-circuit runs
-     - exactly 1
-     - 1
-     - extracted core
-     - met
-   * - Highest off plate of both banks through enable, disable and full-bias drive
-     - at most 1.32 V
-     - 0.920 V (fast)
-     - extracted core
-     - met
-   * - Highest off plate of one bank, 10 samples at fast
-     - at most 1.32 V
-     - 0.905 V
-     - schematic bank
-     - met
-   * - 20 ohm crystal at bias codes 16 and 31, collector
-     - below 1.5 V
-     - 1.078 V (slow, code 31)
-     - extracted core
-     - met
-   * - 20 ohm crystal at bias codes 16 and 31, highest off plate
-     - at most 1.32 V
-     - 0.955 V (slow, code 31)
-     - extracted core
-     - met
+Each drawn cell's own configuration holds the cell alone to one row: the core's
+-Re{Zc} at codes 0 and 63 (at least 398.9 ohm), the DAC's smallest code step over the
+mean step (0.99999), the detector's trip and release (86.75 to 88.18 and 82.51 to
+84.34 mV) and the squarer's duty (49.46 to 49.97 %), each with zero DRC errors and an
+LVS match in the same run.
 
 Area
 ----
 
-The drawn core, both trim banks included, is 145,232 um2, as reported by the drawn
-core's configuration in the same CI run. The DAC, detector and squarer are not drawn
-yet and are not included. The search logic, placed and routed by the stock flow in
-the same run, has 599 cells (55 flip-flops) on a die of 34,760 um2.
+The drawn cells' areas, as reported by their configurations in the same CI run, are
+145,232 um2 for the core with both trim banks, 64,112 um2 for the DAC, 163,877 um2
+for the detector and 2,206 um2 for the squarer, 375,427 um2 in all. The top cell and
+its routes are not drawn yet and are not included. The search logic, placed and
+routed by the stock flow in the same run, has 599 cells (55 flip-flops) on a die of
+34,760 um2.
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (doc/plots.py) from the run folders of the
-full sign-off in the CI run above (build/signoff/xtal/spec/) and from the fixed trim
-table. Each comes from the extracted core with the DAC, detector and squarer as
-schematics.
+The plots are drawn by ``make plots`` (doc/plots.py) from the run folders of a full
+sign-off (build/signoff/xtal/spec/) and from the fixed trim table. The plots below
+have not been drawn again since the CI run of 2026-12-25 on commit 4b6601d, in which
+the core was extracted and the DAC, detector and squarer were schematics.
 
 .. figure:: locus.png
 
@@ -410,7 +387,9 @@ run of the core at the searched code, with the motional arm open, gives every
 device's noise referred into the arm (the collector current noise and Rf's among
 them), and Leeson's form with the loaded Q turns it into sideband noise. Flicker
 noise and its upconversion are not included, so the estimate is optimistic close to
-the carrier. The estimate from the model bench in the same CI run, in dBc/Hz:
+the carrier. The table below is the model bench's estimate from the CI run of
+2026-12-25 on commit 4b6601d and has not been updated. The rehearsal on c4e0565
+gave -142.9, -160.5 and -163.5 dBc/Hz at 1, 10 and 100 kHz at tt. The earlier run, in dBc/Hz:
 
 .. list-table::
    :header-rows: 1

@@ -215,3 +215,11 @@ flow benches and the logic's planted fault added, the CI run of 2026-12-25 on co
 corners and samples: osc 27 minutes, pulling 21 (30 samples), clamp 18, search 13,
 trip 9, locus 7, lowesr 5.5, power 5.5 (tt only), startup 5, model 5, flow 2.2
 (one run), and the rest under 2. The faults took 3.6 minutes.
+
+With the DAC, the detector and the squarer drawn, the CI rehearsal of 2026-12-26 on
+commit c4e0565 (``bash .ci/run`` on a clean clone with an empty HOME, 8 cores) took
+38 minutes and 236.0 CPU-minutes, above the 180 CPU-minutes of the budget, and every
+configuration ended in SIGNOFF PASS. A run before the detector's couplings were split
+took 256 CPU-minutes, 30 of them in the clamp bench at slow, which signoff stopped. The
+extracted cells make every whole-oscillator step slower, and the settled drive steps
+add to the search, power, main and model benches. No cut has been made for them yet.

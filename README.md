@@ -60,62 +60,69 @@ doc/trim.rst the production trim procedure.
 
 ## Results
 
-Every figure below comes from the full sign-off of the CI run of 2026-12-25 on commit
-4b6601d (`bash .ci/run` on a clean clone with an empty HOME, 8 cores: 22 minutes and
-130.5 CPU-minutes), in which both configurations ended in SIGNOFF PASS. The core is simulated as its
-extracted layout (Magic's extraction with parallel fingers merged, both banks
-included), and the DAC, detector and squarer as schematics. Rows marked model are the
-project's Python model fed by transistor figures from the same runs. Each figure is
-the worst over tt, slow and fast, and over the 10 fixed-seed mismatch samples where a
-row has them.
+Every figure below comes from the full sign-off of the CI rehearsal of 2026-12-26 on
+commit c4e0565 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores: 38
+minutes and 236.0 CPU-minutes), in which every configuration ended in SIGNOFF PASS.
+The core, the DAC, the detector and the squarer are simulated as their extracted
+layouts (Magic's extraction with parallel fingers merged), joined by the estimated
+routes of ip/xtal_osc.spice. Rows marked model are the project's Python model fed by
+transistor figures from the same runs. Each figure is the worst over tt, slow and
+fast, and over the 10 fixed-seed mismatch samples where a row has them, with the
+range after it.
 
-| Row | Limit | Worst figure (corner) | Source | Status |
+| Row | Limit | Worst figure (corner); range | Source | Status |
 |---|---|---|---|---|
-| -Re{Zc} at full bias, trim code 0 | at least 300 ohm | 414.9 ohm (fast) | extracted core | met |
-| -Re{Zc} at full bias, trim code 63 | at least 300 ohm | 396.0 ohm (slow) | extracted core | met |
-| Zc locus against the C1, C2, C3 semicircle | at most 10 % | 3.83 % (fast) | extracted core | met |
-| Steady base amplitude after the search | 70 to 150 mV | 88.9 mV (slow) to 95.0 mV (tt) | model on extracted Zc1 | met |
-| Collector peak through enable, disable, re-enable and full-bias drive | below 1.5 V | 1.234 V (slow) | extracted core | met |
-| Pulling at code 63 against mid code, 10 samples | at most -50 ppm | -52.4 ppm (fast) | model on extracted capacitance | met |
-| Pulling at code 0 against mid code, 10 samples | at least +50 ppm | +78.7 ppm (fast) | model on extracted capacitance | met |
-| Largest pulling step, 10 samples | at most 4 ppm | 3.548 ppm (slow) | model on extracted capacitance | met |
-| Smallest pulling step, 10 samples | at least 0 | 1.079 ppm (fast) | model on extracted capacitance | met |
-| CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV | 45 to 55 % | 49.04 % (fast, 70 mV) | extracted core | met |
-| Enable to 70 mV from a 1 uV seed | at most 2 ms (stretch 1 ms) | 0.602 ms (slow) | model on extracted Zc1 | met |
-| Power at mid code after the search | at most 0.6 mW | 0.181 mW (tt) | extracted core | met |
-| Closed-loop margin one code above the search result | at least 0 ohm | +9.53 ohm (slow), +13.86 ohm at tt | extracted core | met |
-| Closed-loop margin one code below the search result | at least 0 ohm | +5.19 ohm (tt) | extracted core | met |
-| CLKOUT edges per crystal period in the whole-circuit run | 1 | 1 | extracted core | met |
-| AMPHI rises in the whole-circuit run above the trip | 1 | 1 | extracted core | met |
-| Bias loop phase margin | at least 45 deg | 91.1 deg (fast) | extracted core | met |
-| Enable to settled self-biased nodes | at most 100 us | 26.7 us (slow) | extracted core | met |
-| AMPHI through enable, arm open | at most 0.5 V | 9.0 uV (slow) | extracted core | met |
-| Highest off plate of both banks through enable and full-bias drive | at most 1.32 V | 0.920 V (fast) | extracted core | met |
-| Highest off plate of one bank through enable, 10 samples at fast | at most 1.32 V | 0.905 V | schematic bank | met |
-| Detector trip, 10 samples a corner | 77 to 93 mV | 81.97 to 91.42 mV | schematic detector | met |
-| Detector release, 10 samples a corner | 77 to 93 mV | 78.52 to 88.23 mV | schematic detector | met |
-| Lowest amplitude between first trip and done | at least 70 mV | 80.63 mV (fast) | model on extracted Zc1 | met |
-| 20 ohm crystal at codes 16 and 31: collector | below 1.5 V | 1.078 V (slow, code 31) | extracted core | met |
-| 20 ohm crystal at codes 16 and 31: highest off plate | at most 1.32 V | 0.955 V (slow, code 31) | extracted core | met |
-| Model steady amplitude against transistors | at most 15 % | 4.365 % (fast) | model against extracted Zc1 | met |
-| Search logic bench, failed checks | 0 | 0 | RTL in Icarus against the model | met |
-| Search logic reset test, unknown outputs | 0 | 0 | RTL in Icarus | met |
-| Search logic flow, routing and DRC violations | 0 | 0 | stock OpenROAD flow | met |
+| -Re{Zc} at full bias, trim code 0 | at least 300 ohm | 416.02 ohm (fast); 416.02 to 455.78 | extracted cells | met |
+| -Re{Zc} at full bias, trim code 63 | at least 300 ohm | 394.047 ohm (slow); 394.05 to 457.48 | extracted cells | met |
+| Zc locus against the C1, C2, C3 semicircle | at most 10 % | 4.176 % (fast); 3.212 to 4.176 | extracted cells | met |
+| Steady base amplitude after the search | 70 to 150 mV | 87.52 mV (slow); 87.52 to 113.4 | model on extracted Zc1 | met |
+| Collector peak through enable, disable, re-enable and full-bias drive | below 1.5 V | 1.247301 V (slow); 1.127 to 1.2473 | extracted cells | met |
+| Pulling at code 63 against mid code, 10 samples | at most -50 ppm | -52.1 ppm (fast, sample 3); -54.68 to -52.1 | model on extracted capacitance | met |
+| Pulling at code 0 against mid code, 10 samples | at least +50 ppm | 78.15 ppm (fast, sample 8); 78.15 to 86.41 | model on extracted capacitance | met |
+| Largest pulling step, 10 samples | at most 4 ppm | 3.536 ppm (slow, sample 10); 3.453 to 3.536 | model on extracted capacitance | met |
+| Smallest pulling step, 10 samples | at least 0 | 1.067 ppm (fast, sample 1); 1.067 to 1.198 | model on extracted capacitance | met |
+| CLKOUT duty into four sg13g2_inv_1 at 70 and 150 mV | 45 to 55 % | 49.4635 % (fast, 70); 49.464 to 49.923 | extracted cells | met |
+| Enable to 70 mV from a 1 uV seed | at most 2 ms (stretch 1 ms) | 0.6059 ms (slow); 0.5389 to 0.6059 | model on extracted Zc1 | met |
+| Power at mid code after the search | at most 0.6 mW | 0.1807 mW (tt) | extracted cells | met |
+| Closed-loop margin one code above the search result | at least 0 ohm | 3.54 ohm (slow); 3.54 to 19.92 | extracted cells | met |
+| Closed-loop margin one code below the search result | at least 0 ohm | 3.822 ohm (fast); 3.822 to 12.62 | extracted cells | met |
+| CLKOUT edges per crystal period in the whole-circuit run | 1 | 1 (tt); 1 to 1 | extracted cells | met |
+| AMPHI high above the trip and low below the release in the whole-circuit runs | 1 | 1 (tt); 1 to 1 | extracted cells | met |
+| Bias loop phase margin | at least 45 deg | 91.2651 deg (fast); 91.265 to 91.508 | extracted cells | met |
+| Enable to settled self-biased nodes | at most 100 us | 27.3449 us (slow); 10.581 to 27.345 | extracted cells | met |
+| AMPHI through enable, arm open | at most 0.5 V | 5.421012e-06 V (slow); 4.5554e-06 to 5.421e-06 | extracted cells | met |
+| Highest off plate of both banks through enable and full-bias drive | at most 1.32 V | 0.942327 V (fast); 0.60664 to 0.94233 | extracted cells | met |
+| Arm current before the disable over its value 3 us earlier | at most 1 | 0.966263 (slow); 0.9342 to 0.96626 | extracted cells | met |
+| Highest off plate of one bank through enable, 10 samples at fast | at most 1.32 V | 0.90451 V (fast, sample 3); 0.62339 to 0.90451 | schematic bank | met |
+| Detector trip, 10 samples a corner | 77 to 93 mV | 88.73 mV (tt, sample 3); 82.9 to 88.73 | extracted detector | met |
+| Detector release, 10 samples a corner | 77 to 93 mV | 78.6 mV (fast, sample 5); 78.6 to 84.89 | extracted detector | met |
+| Lowest amplitude between first trip and done | at least 70 mV | 82.5 mV (fast); 82.5 to 84.19 | model on extracted Zc1 | met |
+| Base amplitude the duty bench applied, over the one asked | 0.97 to 1.03 | 0.995836 (fast, 70); 0.99584 to 0.9965 | extracted cells | met |
+| 20 ohm crystal at codes 16 and 31: collector | below 1.5 V | 1.076161 V (slow, code 31); 0.8659 to 1.0762 | extracted cells | met |
+| 20 ohm crystal at codes 16 and 31: highest off plate | at most 1.32 V | 1.21072 V (slow, code 31); 0.82523 to 1.2107 | extracted cells | met |
+| Model steady amplitude against transistors | at most 15 % | 5.042 % (fast); 3.041 to 5.042 | model against extracted Zc1 | met |
+| Search logic bench, failed checks | 0 | 0 (tt) | RTL in Icarus against the model | met |
+| Search logic reset test, unknown outputs | 0 | 0 (tt) | RTL in Icarus | met |
+| Search logic flow, routing and DRC violations | 0 | 0 (tt) | stock OpenROAD flow | met |
 | Search logic setup slack at 32 MHz, 5 % derate, slow / fast Liberty | at least 0 ns | 20.587 / 23.083 ns | stock OpenROAD flow | met |
 | Search logic hold slack, 5 % derate, slow / fast Liberty | at least 0 ns | 0.583 / 0.086 ns | stock OpenROAD flow | met |
 
-The drawn core's own configuration (signoff/xtal_core.toml) ends in SIGNOFF PASS in
-the same run: zero DRC errors, an LVS match, -Re{Zc} of the extracted core alone at
-least 398.5 ohm at trim codes 0 and 63, and its planted fault caught. Its area is
-145,232 um2. The whole oscillator's three planted faults were caught as well: two in
-the analog blocks, and one in the search logic (a failed trial's code kept on bias). signoff/pending
-lists what is still not met: the detector's trip and release at two crossings of the
-operating ranges, outside CI. The phase noise is an estimate from the model bench
-(-142.8, -160.7 and -164.7 dBc/Hz at 1, 10 and 100 kHz at tt), and the datasheet
-gives it at every corner with the trim procedure's residual and the plots. The
-steady amplitudes that come from Zc1 tables (the searched amplitude, the floor and
-the model bench's transistor figures) read 4 to 7 % low, because each drive step
-settles for 20 cycles against a bias time constant of about 45 (doc/notes/benches.rst).
+Each drawn cell's own configuration ends in SIGNOFF PASS in the same run, with zero
+DRC errors, an LVS match and its row on the extracted cell alone:
+
+| Cell | Row | Figure | Area |
+|---|---|---|---|
+| xtal_core | -Re{Zc} at trim codes 0 and 63, at least 300 ohm | 398.9 ohm (slow, code 63) | 145,232 um2 |
+| xtal_dac | smallest code step over the mean step, at least 0.5 | 0.99999 (fast) | 64,112 um2 |
+| xtal_detector | trip and release, 77 to 93 mV | 86.75 to 88.18 / 82.51 to 84.34 mV | 163,877 um2 |
+| xtal_squarer | duty at 70 and 150 mV, 45 to 55 % | 49.46 to 49.97 % | 2,206 um2 |
+
+The four cells add up to 375,427 um2 before the top cell's routes. The planted
+faults were caught: two in the analog blocks, one in the core's layout and one in
+the search logic. signoff/pending is empty. CI took more than the 180 CPU-minutes of
+its budget (doc/notes/benches.rst). The phase noise is an estimate from the model
+bench, and the datasheet gives it at every corner with the trim procedure's residual
+and the plots.
 
 ## Use
 
