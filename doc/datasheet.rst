@@ -388,8 +388,8 @@ device's noise referred into the arm (the collector current noise and Rf's among
 them), and Leeson's form with the loaded Q turns it into sideband noise. Flicker
 noise and its upconversion are not included, so the estimate is optimistic close to
 the carrier. The table below is the model bench's estimate from the CI run of
-2026-12-25 on commit 4b6601d and has not been updated. The rehearsal on c4e0565
-gave -142.9, -160.5 and -163.5 dBc/Hz at 1, 10 and 100 kHz at tt. The earlier run, in dBc/Hz:
+2026-12-25 on commit 4b6601d and has not been updated from the rehearsal on c4e0565,
+in dBc/Hz:
 
 .. list-table::
    :header-rows: 1
