@@ -56,6 +56,9 @@ Operation
 Enable
 ~~~~~~
 
+Raise EN only after VDDA and VDDD are both within their ranges. While VDDA is down
+and VDDD is up, AMPHI reads high.
+
 While EN is low the DAC cuts the core's current, XIN, XOUT and the clamp gate are
 pulled to VSS, every bank switch is held on and CLKOUT is low. When you raise EN,
 the self-biased nodes (core base, squarer input, detector) settle within 100 us, and
@@ -76,10 +79,10 @@ relaxation times of the amplitude: 1,400 ticks at a 32 MHz search clock for a 60
 crystal and 4,200 ticks for a 20 ohm one. A trial ends at the first tick with AMPHI low,
 and the last passing code is then restored for one wait, whatever AMPHI does, so code
 0 is never applied. After the search the result is held once more and stepped up one
-code a wait while AMPHI is low, and done is asserted. The search is done about 15 ms after
-the first trip with a 60 ohm crystal. CLKOUT is usable from the first trip on,
-because the base amplitude stays above 70 mV throughout the search (82.5 mV at
-worst).
+code a wait while AMPHI is low, and done is asserted. Done comes no sooner than six
+waits after the first trip, 16.8 ms with a 60 ohm crystal at 1,400 ticks and 32 MHz.
+CLKOUT is usable from the first trip on, because the base amplitude stays above
+70 mV throughout the search (82.5 mV at worst).
 
 Tracking
 ~~~~~~~~

@@ -351,3 +351,9 @@ model, logic and sign-off configurations were read again.
      - search, power and model at every corner; tests/test_zc1.py,
        tests/test_detector.py; logic (reset_unknowns); duty (duty_drive, a row of
        the project's own); ``make crossings``.
+   * - FR9
+     - medium
+     - Search durations in the trim guide and datasheet came from shorter waits; no
+       supply order before EN was given.
+     - Done is given as six waits after the first trip; EN follows VDDA and VDDD.
+     - None; documents only.

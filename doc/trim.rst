@@ -11,10 +11,8 @@ Procedure
 ---------
 
 1. Power the part (VDDA, VDDD, IBIAS), hold T[5:0] at 32 and raise EN.
-2. Wait until the wake search has finished. In the model of the search's sequence
-   it ends about 15 ms after the first trip with a 60 ohm crystal, and 36.1 ms
-   after enable with a 20 ohm crystal at tt, so wait for done or for at least
-   40 ms.
+2. Wait until done is high. It comes no sooner than six waits after the first trip
+   (16.8 ms at 1,400 ticks and 50.4 ms at 4,200 ticks with a 32 MHz clock).
 3. Count the rising edges of CLKOUT over a gate of 6,000,000 cycles of a 24 MHz
    reference (0.25 s). One count is then 4 Hz, or 0.17 ppm, which is a sixth of the
    smallest step between codes. The reference's own error adds directly to the

@@ -21,14 +21,16 @@ Figure                   Value
 Trim code                37
 First trip               0.44 ms
 Result code              3
-Done                     36.1 ms
 Steady base amplitude    127.6 mV
 Lowest amplitude after
 the first trip           82.5 mV
 ======================== =========
 
-That run was made with waits of 3,300 and 1,100 ticks. Code 2 settles at 78.6 mV, below the 87.8 mV trip, so its trial failed and code 3
-was restored at once. The amplitude never fell below the release level, so the
+That run was made with waits of 3,300 and 1,100 ticks, so its done time is not
+given here. At 4,200 ticks done comes no sooner than six waits after the first trip,
+which is 50.4 ms with a 32 MHz clock (six times 4,200 ticks of 64 cycles). Code 2
+settles at 78.6 mV, below the 87.8 mV trip, so its trial failed and code 3 was
+restored at once. The amplitude never fell below the release level, so the
 clock stayed usable through the whole search. The amplitude is inside the
 specification's 70 to 150 mV window. Only tt has been run with 20 ohm.
 
